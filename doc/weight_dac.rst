@@ -1,0 +1,189 @@
+.. ----------------------------------------------------------------------
+.. weight_dac.rst
+.. Weight DAC datasheet, SKY130
+.. ----------------------------------------------------------------------
+
+======================
+Weight DAC, SKY130
+======================
+
+-----------
+1  Design
+-----------
+
+The weight DAC is the tail current array of the phase interpolator. It is an
+NMOS mirror of 16 unit current sources and a reference of two units, all of
+one size and on one gate and source. The units are grouped by drain into the
+four binary weights (1, 2, 4 and 8 units) and one fixed unit. The steering
+switches that send each weight to the I or Q tail belong to the interpolator
+core and are not part of this cell.
+
+The reference is diode-connected and is fed at ``ibias``. With the nominal
+20 uA into ``ibias``, every unit carries 10 uA. Each unit is
+``sky130_fd_pr__nfet_01v8`` with W = 5.0 um and L = 4.5 um (22.5 um\
+:sup:`2`), one finger. At tt and 27 C a unit at 10 uA has VGS = 0.81 V,
+VDSAT = 0.24 V and gm/ID = 7.0 /V, and gm/ID rises to 8.5 /V at -40 C,
+which is why the size was chosen for the cold corners. The unit widths are
+listed one by one in the size table ``sizes/sky130.toml``, which both the
+schematic template and the layout generator read.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - ibias
+     - input
+     - met3
+     - Reference current, 20 uA nominal, into the diode-connected reference
+   * - out_b0
+     - output
+     - met3
+     - Weight 1 (one unit)
+   * - out_b1
+     - output
+     - met3
+     - Weight 2
+   * - out_b2
+     - output
+     - met3
+     - Weight 4
+   * - out_b3
+     - output
+     - met3
+     - Weight 8
+   * - out_fix
+     - output
+     - met3
+     - Fixed unit, always steered to the I tail by the core
+   * - vss
+     - supply
+     - met1
+     - Sources, dummies and the substrate ring
+
+-----------
+2  Layout
+-----------
+
+The 18 active devices fill a core of three rows by six columns, and a full
+ring of 22 dummies with gate, source and drain on ``vss`` closes it. The
+placement is given in the following table, top row first (R is the
+reference, F the fixed unit).
+
+.. list-table::
+   :header-rows: 0
+   :widths: 16 16 16 16 16 16
+
+   * - b3
+     - b2
+     - b3
+     - b3
+     - b2
+     - b3
+   * - b1
+     - R
+     - b0
+     - F
+     - R
+     - b1
+   * - b3
+     - b2
+     - b3
+     - b3
+     - b2
+     - b3
+
+Every group but b0 and F is point-symmetric about the array centre. These
+two share the middle pair of slots, so each sits half a column pitch from
+the centre. The column pitch is 5.67 um and the row pitch 9.73 um.
+
+Each row has a p-tap rail under it, strapped in met1, so that every source
+sees the same short path to ``vss`` and every N+ area lies well within the
+15 um of LU.2 of a substrate tie. Drains and gates leave upwards in met1 to a
+channel of met2 tracks above the row, one track per net present in that row.
+The tracks end at a bus of met3 verticals, one per net, at the right edge,
+where the ports are labelled. A contacted p-tap ring encloses the whole cell.
+The bounding box is 2689.7 um\ :sup:`2` (sign-off run of section 3).
+
+The generator accepts a unit of another width in any slot. The drawn gate
+row, straps and tracks stay where they are, so only the diffusion changes.
+With the b0 unit at half width (W = 2.5 um), the sign-off command's DRC, LVS
+and parasitic extraction passed (``signoff run --only drc,lvs,pex`` on a copy
+of the project with that size table, outside CI).
+
+--------------------------------
+3  Tail mismatch after extraction
+--------------------------------
+
+The figure is the deviation of the b0 unit's current from the mean unit
+current of the same array, in percent, in one sample. The testbench
+``benches/sky130/tail.sp`` holds every output at vdd - 1.16 V (0.46 V at
+1.62 V), the unit drain voltage of the tightest stack, and feeds 20 uA into
+``ibias``. The sign-off command runs it on the Magic-extracted netlist with
+wiring capacitance, with 40 fixed-seed mismatch samples at each locked
+corner, and takes the sigma.
+
+The results are given in the following table. They come from
+``signoff run signoff/interpolator_sky130.toml`` (signoff 1.6c, 8 cores) on
+the build of this revision. The limit is 1 % and the design target 0.7 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - Sigma (%)
+     - Mean deviation (%)
+     - Mean unit current (uA)
+   * - tt
+     - 0.459
+     - 0.063
+     - 9.96
+   * - ss_cold
+     - 0.550
+     - 0.075
+     - 9.87
+   * - ss_hot
+     - 0.369
+     - 0.050
+     - 9.87
+   * - ff_cold
+     - 0.556
+     - 0.076
+     - 10.02
+   * - nfast_pslow_hot
+     - 0.372
+     - 0.051
+     - 9.88
+   * - nslow_pfast_cold
+     - 0.552
+     - 0.075
+     - 10.00
+
+The worst sigma is 0.556 % at ff_cold. The cold corners are worst, as the
+gm/ID figures of section 1 predict. A 40-sample sigma carries a relative
+standard error of about 11 %, so the margin to the limit is about four
+standard errors. The mean deviation and unit current were read from the
+same runs' logs. The sizing code that is to predict this sigma from a
+measured C1 is not written yet, so no prediction is compared here.
+
+--------------------------------
+4  Own checks and what is not run
+--------------------------------
+
+The centroid of each weight group, weighted by drawn gate area, lies within
+one pitch of the centre of the array's gates. It is measured on the drawn
+layout by ``nagphasecells.checks.centroid`` and tested in pytest with a
+group shifted by exactly one pitch (passes), by one pitch and one grid step
+(fails), and with two groups shifted in both orders. Group membership is
+read from a property that the generator writes on each instance, so the
+check trusts the generator for which group a device belongs to, and the
+sign-off LVS is what ties each group to its drain net.
+
+Not run yet: the ring-continuity check, the planted faults, a LEF view and
+the SG13G2 build. These stand in ``signoff/pending``.

@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------
+# kits.py
+# Kit rule tables read from kits/NAME.toml
+# ----------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+KIT_FOLDER = Path(__file__).resolve().parent.parent / "kits"
+
+
+class KitError(Exception):
+    pass
+
+
+class Kit:
+    def __init__(self, name, folder=KIT_FOLDER):
+        path = Path(folder) / f"{name}.toml"
+        if not path.is_file():
+            known = sorted(p.stem for p in Path(folder).glob("*.toml"))
+            raise KitError(f"unknown kit '{name}': no {path.name} in {folder} (known: {', '.join(known) or 'none'})")
+        try:
+            with open(path, "rb") as handle:
+                self.table = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise KitError(f"kit '{name}': {path.name} is not valid TOML: {error}") from error
+
+        self.name = name
+        self.path = path
+        self.dbu_um = self._number("dbu_um")
+        self.grid_nm = self._to_nm(self._number("grid_um"), "grid_um")
+
+    # ------------------------------------------------------------------
+    # Table access
+    # ------------------------------------------------------------------
+    def _section(self, section):
+        if section not in self.table or not isinstance(self.table[section], dict):
+            raise KitError(f"kit '{self.name}': {self.path.name} has no [{section}] table")
+        return self.table[section]
+
+    def _number(self, key):
+        value = self.table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise KitError(f"kit '{self.name}': {self.path.name} has no numeric '{key}'")
+        return float(value)
+
+    def _to_nm(self, value_um, key):
+        nm = value_um * 1000.0
+        if abs(nm - round(nm)) > 1e-6:
+            raise KitError(f"kit '{self.name}': '{key}' = {value_um} um is not a whole number of nm")
+        return int(round(nm))
+
+    def _rule_entry(self, key):
+        rules = self._section("rules")
+        if key not in rules:
+            raise KitError(f"kit '{self.name}': rule '{key}' is missing from [rules] in {self.path.name}")
+        entry = rules[key]
+        if not isinstance(entry, dict) or "value" not in entry or "cite" not in entry:
+            raise KitError(f"kit '{self.name}': rule '{key}' needs both value and cite")
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"kit '{self.name}': rule '{key}' has no positive value")
+        return entry
+
+    # ------------------------------------------------------------------
+    # Public lookups
+    # ------------------------------------------------------------------
+    def rule_um(self, key):
+        return float(self._rule_entry(key)["value"])
+
+    def rule(self, key):
+        """A length rule in nm, exact on the nm grid."""
+        return self._to_nm(self.rule_um(key), key)
+
+    def area_um2(self, key):
+        return self.rule_um(key)
+
+    def cite(self, key):
+        return self._rule_entry(key)["cite"]
+
+    def layer(self, key):
+        layers = self._section("layers")
+        if key not in layers:
+            raise KitError(f"kit '{self.name}': layer '{key}' is missing from [layers] in {self.path.name}")
+        pair = layers[key]
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, int) for n in pair)):
+            raise KitError(f"kit '{self.name}': layer '{key}' must be [layer, datatype]")
+        return tuple(pair)
+
+    def device(self, key):
+        devices = self._section("devices")
+        if key not in devices:
+            raise KitError(f"kit '{self.name}': device '{key}' is missing from [devices] in {self.path.name}")
+        return devices[key]
+
+    def supply(self, key):
+        supply = self._section("supply")
+        if key not in supply:
+            raise KitError(f"kit '{self.name}': supply '{key}' is missing from [supply] in {self.path.name}")
+        return float(supply[key])
+
+    def on_grid(self, nm):
+        return nm % self.grid_nm == 0
+
+    def snap_up(self, nm):
+        return -(-nm // self.grid_nm) * self.grid_nm
+
+    def snap_down(self, nm):
+        return (nm // self.grid_nm) * self.grid_nm
+
+
+def load_kit(name, folder=KIT_FOLDER):
+    return Kit(name, folder)

@@ -1,0 +1,79 @@
+# nagphasecells
+
+nagphasecells is a Python library that draws matched analog primitives with
+klayout.db on SKY130 and SG13G2, and the blocks built from them. The first
+block is a current-mode phase interpolator for clock-phase selection beside a
+DLL: two quadrature CML clocks at 400 MHz in, a 4-bit weight DAC over one
+quadrant, and a CMOS clock out into a fan-out of four.
+
+Every device is drawn by the project's own generators from the kit rule
+tables in `kits/`, and every schematic is rendered from one template per kit
+in `templates/` with the size table in `sizes/` that the layout reads too.
+
+## 1 Cells
+
+The cells built so far are listed in the following table.
+
+| Cell | Kit | Contents | Status |
+|---|---|---|---|
+| weight_dac | SKY130 | 16 unit NMOS current sources in binary groups (1, 2, 4, 8) and one fixed unit, a two-unit reference, a ring of 22 dummies and a substrate ring, placed common-centroid | DRC, LVS, extraction and the tail-mismatch row pass in sign-off (doc/weight_dac.rst) |
+
+Everything else of the specification is open, and stands in
+`signoff/pending`.
+
+## 2 Build and check
+
+Two commands serve every user of the repository:
+
+    make          # installs the Python dependencies into .venv, builds every layout and netlist into build/
+    make check    # runs pytest, then `signoff run` on each configuration in signoff/, whole
+
+`make check` fails when pytest fails or when either sign-off run fails.
+`python -m nagphasecells build --kit sky130` builds one kit into
+`build/sky130/` (GDS in `gds/`, schematic netlists in `netlist/`).
+`.ci/run` installs, builds, runs `make check`, prints the time of each step
+and then prints `signoff/pending`.
+
+## 3 Tools
+
+The project needs the sign-off command `signoff`, which is installed on the
+machine and is not part of this repository. It runs the kit's DRC and LVS,
+extracts parasitics, runs the project's testbenches on the extracted
+netlists over the locked corners and mismatch samples, and holds every
+figure against the specification. Its last line is the verdict, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, which is not a sign-off.
+
+Besides `signoff`, the flow uses ngspice 45, Magic 8.3, netgen and KLayout
+0.30 as installed, and the kits under `$PDK_ROOT`. The Python packages are
+numpy, scipy, gdstk, jinja2, pytest and klayout, all served from PyPI, so no
+substitute package is used.
+
+## 4 Verification time
+
+CI must end within 60 minutes. The measured times are given in the following
+table, in seconds, for the state of this revision (SKY130 weight DAC only).
+The 8-core figures come from `.ci/run` on a clean clone; the 2-core figure is
+`signoff run -j 2 signoff/interpolator_sky130.toml` on the same build.
+
+| Step | 8 cores | 2 cores |
+|---|---|---|
+| Install (venv and pip) | 30 | not measured |
+| Build and pytest | 5 | not measured |
+| `signoff run signoff/interpolator_sky130.toml` | 18 | 53 |
+
+The spec check (the tail bench at six corners with 40 samples each) takes
+most of the sign-off time, 14 s on 8 cores and 52 s with `-j 2`.
+
+## 5 Repository
+
+| Folder | Contents |
+|---|---|
+| nagphasecells/ | the library: kits, sizes, netlist, layout generators, blocks, own checks |
+| kits/ | rule tables, one per kit, each rule citing the kit's design rules |
+| sizes/ | size tables read by both schematic and layout |
+| templates/ | netlist templates, one folder per kit |
+| benches/ | ngspice testbenches, one folder per kit |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheets and the design review table |
+| tests/ | pytest; tests/cases holds the project's own inputs, tests/fixtures files from elsewhere |
