@@ -176,14 +176,22 @@ measured C1 is not written yet, so no prediction is compared here.
 4  Own checks and what is not run
 --------------------------------
 
-The centroid of each weight group, weighted by drawn gate area, lies within
-one pitch of the centre of the array's gates. It is measured on the drawn
-layout by ``nagphasecells.checks.centroid`` and tested in pytest with a
-group shifted by exactly one pitch (passes), by one pitch and one grid step
-(fails), and with two groups shifted in both orders. Group membership is
-read from a property that the generator writes on each instance, so the
-check trusts the generator for which group a device belongs to, and the
-sign-off LVS is what ties each group to its drain net.
+Two own checks run in pytest on the built layout, the one that the sign-off
+command judges. The centroid check takes the drawn gates of each weight
+group, weighted by gate area, and requires the centroid to lie within one
+column pitch and one row pitch of the centre of all the array's gates. Its
+cases are a group shifted by exactly one pitch (passes), by one pitch and one
+grid step (fails), a vertical shift past one row pitch (fails), and two
+groups shifted in both orders, where the worse must be named. The results on
+the built cell are b0 at -0.5 and F at +0.5 column pitch, and every other
+group at zero.
+
+The centroid check reads each instance's group from a property that the
+generator writes. The wiring check therefore extracts the drawn connectivity
+with klayout.db and requires every instance to touch exactly its group's
+drain net, ``ibias`` and ``vss``, and every dummy ``vss`` alone. Its cases
+are two instances with their groups exchanged, in both orders, and one
+missing drain via.
 
 Not run yet: the ring-continuity check, the planted faults, a LEF view and
 the SG13G2 build. These stand in ``signoff/pending``.

@@ -100,6 +100,16 @@ class Kit:
             raise KitError(f"kit '{self.name}': supply '{key}' is missing from [supply] in {self.path.name}")
         return float(supply[key])
 
+    def connections(self):
+        """Cuts with the conductors that they join, for the own connectivity checks."""
+        table = self._section("connections")
+        joined = []
+        for cut, sides in table.items():
+            if not (isinstance(sides, list) and len(sides) == 2 and all(isinstance(side, list) and side for side in sides)):
+                raise KitError(f"kit '{self.name}': connection '{cut}' must be [[below], [above]]")
+            joined.append((cut, sides[0], sides[1]))
+        return joined
+
     def on_grid(self, nm):
         return nm % self.grid_nm == 0
 

@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------
+# test_built_layouts.py
+# Own checks on the layouts that sign-off judges
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nagphasecells.blocks import weight_dac
+from nagphasecells.checks import centroid, wiring
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
+
+
+def built(kit_name, cell_name):
+    path = BUILD / kit_name / "gds" / f"{cell_name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run 'make build' first")
+    layout = db.Layout()
+    layout.read(str(path))
+    return path, layout, layout.cell(cell_name)
+
+
+def test_built_weight_dac_is_common_centroid(sky130):
+    path, _, _ = built("sky130", weight_dac.CELL)
+    result = centroid.check_gds(path, weight_dac.CELL, sky130)
+    assert result.ok, centroid.report(result)
+
+
+def test_built_weight_dac_is_wired_as_grouped(sky130):
+    _, layout, cell = built("sky130", weight_dac.CELL)
+    faults = wiring.check(layout, cell, sky130, weight_dac.GROUP_NETS,
+                          {weight_dac.GATE_NET, weight_dac.SOURCE_NET}, {weight_dac.SOURCE_NET})
+    assert faults == []
+
+
+def test_built_weight_dac_is_the_current_drawing(sky130, dac):
+    _, layout, cell = built("sky130", weight_dac.CELL)
+    drawing, array = dac
+    for index in drawing.layout.layer_indexes():
+        info = drawing.layout.get_info(index)
+        built_index = layout.find_layer(info.layer, info.datatype)
+        assert built_index is not None, f"layer {info} is missing from the build"
+        fresh = db.Region(array.cell.begin_shapes_rec(index))
+        stored = db.Region(cell.begin_shapes_rec(built_index))
+        assert (fresh ^ stored).is_empty(), f"layer {info} differs: rebuild with 'make build'"
