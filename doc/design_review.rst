@@ -312,8 +312,8 @@ listed in the following table.
      - Serious
      - Each code, code 0 included, is held until the crossings of
        successive periods agree within 0.5 ps, and the bench fails when
-       they do not. The CI run time of the architecture, section 3.8, is
-       recomputed with that hold.
+       they do not. The measured CI time in the README is taken again
+       with that hold.
      - The sweep bench's settling check, which fails the run on a code
        that has not settled.
      - Not built yet (sweep bench). Pending in the two interpolator block

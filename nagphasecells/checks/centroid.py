@@ -9,9 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import CheckError
-from ..layout.mirror_array import GROUP_PROPERTY
-
-DUMMY_GROUP = "dummy"
+from ..layout.mirror_array import DUMMY_GROUP, GROUP_PROPERTY
 
 
 @dataclass

@@ -13,6 +13,7 @@ DUMMY = "."
 
 # GDS keeps only integer property keys
 GROUP_PROPERTY = 1
+DUMMY_GROUP = "dummy"
 
 # ----------------------------------------------------------------------
 # Pitches and clearances (nm)
@@ -197,7 +198,7 @@ def draw_mirror_array(drawing, name, placement, groups, length, dummy_width,
         width = dummy_width if key == DUMMY else queues[key].pop(0)
         mos = device(width)
         instance = drawing.place(cell, mos.cell, x0, y_device)
-        group_name = "dummy" if key == DUMMY else key
+        group_name = DUMMY_GROUP if key == DUMMY else key
         serial[group_name] = serial.get(group_name, 0) + 1
         net = source_net if key == DUMMY else groups[key].net
         instance.set_property(GROUP_PROPERTY, group_name)

@@ -51,19 +51,21 @@ substitute package is used.
 
 ## 4 Verification time
 
-CI must end within 60 minutes. The measured times are given in the following
-table, in seconds, for the state of this revision (SKY130 weight DAC only).
-The 8-core figures come from `.ci/run` on a clean clone; the 2-core figure is
-`signoff run -j 2 signoff/interpolator_sky130.toml` on the same build.
+CI must end within 60 minutes. The measured times of `.ci/run` on a clean
+clone of this revision (SKY130 weight DAC only) are given in the following
+table, in seconds. The 2-core column is the same run pinned to two cores
+with `taskset -c 0,1`, where signoff sees two cores.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
-| Install (venv and pip) | 30 | not measured |
-| Build and pytest | 5 | not measured |
-| `signoff run signoff/interpolator_sky130.toml` | 18 | 53 |
+| Install (venv and pip) | 23 | 23 |
+| Build | 1 | 0 |
+| pytest | 1 | 1 |
+| `signoff run signoff/interpolator_sky130.toml` | 14 | 44 |
+| Total | 39 | 69 |
 
 The spec check (the tail bench at six corners with 40 samples each) takes
-most of the sign-off time, 14 s on 8 cores and 52 s with `-j 2`.
+most of the sign-off time.
 
 ## 5 Repository
 
