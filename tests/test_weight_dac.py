@@ -165,3 +165,21 @@ def test_half_width_unit_straps_reach_track_and_rail(half_width_dac):
     assert not (via1 & drain_metal).is_empty()
     assert not (mcon & source_metal & tap).is_empty()
     assert (drain_metal & source_metal).is_empty()
+
+
+def test_mos_generator_refuses_what_it_cannot_draw(sky130):
+    from nagphasecells.layout import draw_mos
+    drawing = Drawing(sky130)
+    with pytest.raises(DrawingError, match="'pmos' is not drawn"):
+        draw_mos(drawing, "pmos", 5000, 4500)
+    with pytest.raises(DrawingError, match="no room for a gate pad"):
+        draw_mos(drawing, "nmos", 1000, 500, fingers=2)
+    with pytest.raises(DrawingError, match="under the minimum"):
+        draw_mos(drawing, "nmos", 145, 4500)
+
+
+def test_mos_fingers_alternate_source_and_drain(sky130):
+    from nagphasecells.layout import draw_mos
+    mos = draw_mos(Drawing(sky130), "nmos", 2000, 1000, fingers=4)
+    assert len(mos.terminals["S"]) == 3 and len(mos.terminals["D"]) == 2 and len(mos.terminals["G"]) == 4
+    assert [right - left for left, _, right, _ in mos.gates] == [1000] * 4

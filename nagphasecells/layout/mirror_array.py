@@ -257,7 +257,7 @@ def draw_mirror_array(drawing, name, placement, groups, length, dummy_width,
     left_side = ring.sides["left"]
     pin = (left_side[0], left_side[1], left_side[2], left_side[1] + PIN_SIZE)
     drawing.box(cell, "met1_pin", *pin)
-    drawing.label(cell, "met1_label", source_net, (pin[0] + pin[2]) // 2 // 5 * 5, (pin[1] + pin[3]) // 2 // 5 * 5)
+    drawing.label(cell, "met1_label", source_net, kit.snap_down((pin[0] + pin[2]) // 2), kit.snap_down((pin[1] + pin[3]) // 2))
     ports[source_net] = ("met1", pin)
 
     outer = ring.outer

@@ -34,15 +34,16 @@ def default_gate_row(kit, width):
 
 
 def draw_mos(drawing, kind, width, length, fingers=1, gate_row_y=None):
-    """Draw an NMOS or PMOS with its diffusion's lower-left corner at the origin.
+    """Draw an NMOS with its diffusion's lower-left corner at the origin.
 
     Columns alternate source and drain from the left. The gates join in a poly
     bar above the diffusion, with one met1 gate pad over the middle of each gate.
     """
     kit = drawing.kit
     rule = kit.rule
-    if kind not in ("nmos", "pmos"):
-        raise DrawingError(f"unknown MOS kind '{kind}'")
+    # A PMOS needs its n-well and well tie, which are not drawn here yet
+    if kind != "nmos":
+        raise DrawingError(f"MOS kind '{kind}' is not drawn by this generator")
     if fingers < 1:
         raise DrawingError("a MOS needs at least one finger")
     if width < rule("diff_width") or length < rule("poly_width"):
@@ -82,9 +83,8 @@ def draw_mos(drawing, kind, width, length, fingers=1, gate_row_y=None):
 
     # diffusion and implant
     drawing.box(cell, "diff", 0, 0, diff_right, width)
-    implant_key = "nsdm" if kind == "nmos" else "psdm"
     margin = rule("implant_diff_enclosure")
-    implant = drawing.box(cell, implant_key, -margin, -margin, diff_right + margin, width + margin)
+    implant = drawing.box(cell, "nsdm", -margin, -margin, diff_right + margin, width + margin)
 
     # source and drain columns
     straps = []
