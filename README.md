@@ -52,17 +52,19 @@ substitute package is used.
 ## 4 Verification time
 
 CI must end within 60 minutes. The measured times of `.ci/run` on a clean
-clone of this revision (SKY130 weight DAC only) are given in the following
-table, in seconds. The 2-core column is the same run pinned to two cores
-with `taskset -c 0,1`, where signoff sees two cores.
+clone are given in the following table, in seconds, with only the SKY130
+weight DAC built. The 8-core column is the run of the final code of this
+revision. The 2-core column is the same run pinned to two cores with
+`taskset -c 0,1`, made one commit earlier, before two pytest cases and a
+label snap were added.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
-| Install (venv and pip) | 23 | 23 |
+| Install (venv and pip) | 25 | 23 |
 | Build | 1 | 0 |
 | pytest | 1 | 1 |
-| `signoff run signoff/interpolator_sky130.toml` | 14 | 44 |
-| Total | 39 | 69 |
+| `signoff run signoff/interpolator_sky130.toml` | 15 | 44 |
+| Total | 42 | 69 |
 
 The spec check (the tail bench at six corners with 40 samples each) takes
 most of the sign-off time.
