@@ -8,7 +8,8 @@ import pytest
 
 from nagphasecells.blocks import weight_dac
 from nagphasecells.checks import CheckError, wiring
-from nagphasecells.layout.mirror_array import GROUP_PROPERTY
+from nagphasecells.kits import KIT_FOLDER, KitError, load_kit
+from nagphasecells.layout.mirror_array import GROUP_PROPERTY, RAIL_HEIGHT, RAIL_TO_DIFF
 
 COMMON = {"ibias", "vss"}
 DUMMY = {"vss"}
@@ -42,7 +43,7 @@ def test_missing_drain_via_fails(sky130, sky130_sizes):
     unit = next(d for d in array.devices if d.group == "b0")
     gate = unit.gates[0]
     via_layer = drawing.layer("via1")
-    next_row = unit.origin[1] + array.row_pitch - 1400
+    next_row = unit.origin[1] + array.row_pitch - RAIL_HEIGHT - RAIL_TO_DIFF
     drain_side = db.Box(gate[2], unit.origin[1], gate[2] + 400, next_row)
     shapes = array.cell.shapes(via_layer)
     removed = [shape for shape in shapes.each() if drain_side.contains(shape.box.center())]
@@ -61,3 +62,12 @@ def test_layout_without_cut_layer_fails(sky130):
     cell.shapes(layout.layer(66, 20)).insert(db.Box(400, -200, 600, 1200))
     with pytest.raises(CheckError, match="no licon layer"):
         wiring.check(layout, cell, sky130, weight_dac.GROUP_NETS, COMMON, DUMMY)
+
+
+def test_garbled_connection_table_fails(tmp_path):
+    text = (KIT_FOLDER / "sky130.toml").read_text()
+    garbled = text.replace('via1  = [["met1"], ["met2"]]', 'via1  = ["met1", "met2"]')
+    assert garbled != text
+    (tmp_path / "sky130.toml").write_text(garbled)
+    with pytest.raises(KitError, match="connection 'via1' must be"):
+        load_kit("sky130", folder=tmp_path).connections()
