@@ -10,7 +10,7 @@ KITS    := sky130
 CONFIGS := signoff/interpolator_sky130.toml
 JOBS    ?=
 
-.PHONY: all install build test check clean
+.PHONY: all install build test check study clean
 
 all: build
 
@@ -45,6 +45,12 @@ check: test
 		echo "time: signoff run $$config $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------
+# Sizing studies (Monte Carlo, noise, headroom), not part of check
+# ----------------------------------------------------------------------
+study: install
+	$(VPYTHON) studies/run.py $(if $(JOBS),-j $(JOBS))
 
 clean:
 	rm -rf build

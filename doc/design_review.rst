@@ -109,9 +109,13 @@ In the Status column, the two interpolator block rows are
        area is raised (the architecture, sections 3.3 and 3.6).
      - The ``tail_mismatch`` row at all six corners with 40 samples. The
        sizing code's prediction compared with it at one corner.
-     - Met on SKY130 after extraction. The worst sigma is 0.556 % at
-       ff_cold (the weight DAC datasheet, section 3). SG13G2 and the sizing
-       code comparison are not built yet.
+     - Met on SKY130 after extraction with the unit that the sizing code
+       now gives (3.85 x 4.2 um). The worst sigma is 0.668 % at ff_cold,
+       and the sizing code's prediction lies within 7 % of it at every
+       corner (the weight DAC datasheet, section 3, and the sizing study,
+       section 5). The SG13G2 unit is sized (12.45 x 6.1 um, 76 um\
+       :sup:`2`, more than the plan's 34 um\ :sup:`2`) but its weight DAC
+       is not drawn yet (``nagphasecells:cell:weight_dac_sg13g2``).
    * - R5
      - The planned ring-continuity check tests only the rings that it
        finds. The ``guard_ring_removed`` fault takes the weight DAC's ring
@@ -196,8 +200,12 @@ In the Status column, the two interpolator block rows are
        ``ss_cold`` first (the architecture, section 3.2).
      - The sizing code's headroom table. The schematic sweep at
        ``ss_cold`` on SG13G2.
-     - Not built yet (sizing code, SG13G2 sweep). The sweep is pending in
-       ``nagphasecells:block:interpolator_sg13g2``.
+     - The sizing code's headroom table is recomputed with body effect at
+       every locked corner (the sizing study, section 6). It finds ss_hot
+       the tightest corner on both kits, not ss_cold, and the SG13G2 pair
+       VGS 0.68 V at ss_cold, not 0.59 V. The SG13G2 pair was doubled to
+       10.4 um for headroom. The SG13G2 sweep and the linearity of that
+       pair are pending in ``nagphasecells:block:interpolator_sg13g2``.
    * - R11
      - The tail row spans three supplies and carries no reason, so the
        sign-off command refuses a deck with fixed voltages ("never uses

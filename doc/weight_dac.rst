@@ -20,12 +20,15 @@ core and are not part of this cell.
 
 The reference is diode-connected and is fed at ``ibias``. With the nominal
 20 uA into ``ibias``, every unit carries 10 uA. Each unit is
-``sky130_fd_pr__nfet_01v8`` with W = 5.0 um and L = 4.5 um (22.5 um\
-:sup:`2`), one finger. At tt and 27 C a unit at 10 uA has VGS = 0.81 V,
-VDSAT = 0.24 V and gm/ID = 7.0 /V, and gm/ID rises to 8.5 /V at -40 C,
-which is why the size was chosen for the cold corners. The unit widths are
-listed one by one in the size table ``sizes/sky130.toml``, which both the
-schematic template and the layout generator read.
+``sky130_fd_pr__nfet_01v8`` with W = 3.85 um and L = 4.2 um (16.2 um\
+:sup:`2`), one finger, as the sizing code gives it (the sizing study,
+section 5). Its length meets 0.7 % unit deviation at -40 C, where gm/ID is
+highest, and its width keeps the overdrive within the room that the core
+pair leaves at ss_hot. At tt and 27 C a unit at 10 uA has VGS = 0.844 V,
+VGS - VT = 0.31 V and gm/ID = 6.3 /V, and gm/ID rises to 7.7 /V at -40 C
+(the sizing study's Monte Carlo runs). The unit widths are listed one by
+one in the size table ``sizes/sky130.toml``, which both the schematic
+template and the layout generator read.
 
 The ports are listed in the following table.
 
@@ -100,7 +103,7 @@ reference, F the fixed unit).
 
 Every group but b0 and F is point-symmetric about the array centre. These
 two share the middle pair of slots, so each sits half a column pitch from
-the centre. The column pitch is 5.67 um and the row pitch 9.73 um.
+the centre. The column pitch is 5.37 um and the row pitch 8.58 um.
 
 Each row has a p-tap rail under it, strapped in met1, so that every source
 sees the same short path to ``vss`` and every N+ area lies well within the
@@ -108,13 +111,13 @@ sees the same short path to ``vss`` and every N+ area lies well within the
 channel of met2 tracks above the row, one track per net present in that row.
 The tracks end at a bus of met3 verticals, one per net, at the right edge,
 where the ports are labelled. A contacted p-tap ring encloses the whole cell.
-The bounding box is 2689.7 um\ :sup:`2` (sign-off run of section 3).
+The bounding box is 2276.8 um\ :sup:`2` (sign-off run of section 3).
 
 The generator accepts a unit of another width in any slot. The drawn gate
 row, straps and tracks stay where they are, so only the diffusion changes.
-With the b0 unit at half width (W = 2.5 um), the sign-off command's DRC, LVS
-and parasitic extraction passed (``signoff run --only drc,lvs,pex`` on a copy
-of the project with that size table, outside CI).
+With the b0 unit at half width (W = 1.925 um), the sign-off command's DRC,
+LVS and parasitic extraction passed (``signoff run --only drc,lvs,pex`` on a
+copy of the project with that size table, outside CI).
 
 --------------------------------
 3  Tail mismatch after extraction
@@ -141,36 +144,38 @@ the build of this revision. The limit is 1 % and the design target 0.7 %.
      - Mean deviation (%)
      - Mean unit current (uA)
    * - tt
-     - 0.459
-     - 0.063
-     - 9.96
+     - 0.547
+     - 0.085
+     - 9.94
    * - ss_cold
-     - 0.550
-     - 0.075
-     - 9.87
+     - 0.658
+     - 0.102
+     - 9.85
    * - ss_hot
-     - 0.369
-     - 0.050
-     - 9.87
+     - 0.434
+     - 0.067
+     - 9.82
    * - ff_cold
-     - 0.556
-     - 0.076
-     - 10.02
+     - 0.668
+     - 0.104
+     - 9.99
    * - nfast_pslow_hot
-     - 0.372
-     - 0.051
-     - 9.88
+     - 0.438
+     - 0.068
+     - 9.83
    * - nslow_pfast_cold
-     - 0.552
-     - 0.075
-     - 10.00
+     - 0.662
+     - 0.103
+     - 9.98
 
-The worst sigma is 0.556 % at ff_cold. The cold corners are worst, as the
+The worst sigma is 0.668 % at ff_cold. The cold corners are worst, as the
 gm/ID figures of section 1 predict. A 40-sample sigma carries a relative
 standard error of about 11 %, so the margin to the limit is about four
 standard errors. The mean deviation and unit current were read from the
-same runs' logs. The sizing code that is to predict this sigma from a
-measured C1 is not written yet, so no prediction is compared here.
+same runs' logs. The sizing code predicts 0.678 % at ff_cold and lies
+within 7 % of these figures at every corner (the sizing study, section 5).
+The earlier unit of 5.0 x 4.5 um gave 0.459 to 0.556 %, and was shrunk to
+what the sizing code gives for the 0.7 % target.
 
 --------------------------------
 4  Own checks and what is not run

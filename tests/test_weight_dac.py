@@ -133,9 +133,12 @@ def test_garbled_size_table_fails(sky130, sky130_sizes):
 def test_half_width_unit_is_drawn_in_its_slot(half_width_dac, sky130_sizes):
     drawing, array = half_width_dac
     units = drawn_units(drawing, array)
+    table = sky130_sizes["weight_dac"]
+    width = round(table["unit_width_um"]["b1"][0] * 1000)
+    length = round(table["length_um"] * 1000)
     b0 = [unit for unit in units if unit[0] == "b0"]
-    assert b0 == [("b0", 2500, 4500)]
-    assert sum(1 for unit in units if unit[0] != "dummy" and unit[1] == 5000) == 17
+    assert b0 == [("b0", width // 2, length)]
+    assert sum(1 for unit in units if unit[0] != "dummy" and unit[1] == width) == 17
 
 
 def test_half_width_unit_keeps_the_wiring(dac, half_width_dac):

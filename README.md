@@ -18,6 +18,11 @@ The cells built so far are listed in the following table.
 |---|---|---|---|
 | weight_dac | SKY130 | 16 unit NMOS current sources in binary groups (1, 2, 4, 8) and one fixed unit, a two-unit reference, a ring of 22 dummies and a substrate ring, placed common-centroid | DRC, LVS, extraction and the tail-mismatch row pass in sign-off (doc/weight_dac.rst) |
 
+The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
+codes the noise and mismatch rules of the group's lecture notes and reads
+C1, noise and headroom from the project's own studies in `studies/`
+(doc/studies/sizing.rst).
+
 Everything else of the specification is open, and stands in
 `signoff/pending`.
 
@@ -27,6 +32,7 @@ Two commands serve every user of the repository:
 
     make          # installs the Python dependencies into .venv, builds every layout and netlist into build/
     make check    # runs pytest, then `signoff run` on each configuration in signoff/, whole
+    make study    # reruns the sizing studies and rewrites studies/results (not part of check)
 
 `make check` fails when pytest fails or when either sign-off run fails.
 `python -m nagphasecells build --kit sky130` builds one kit into
@@ -78,6 +84,7 @@ most of the sign-off time.
 | sizes/ | size tables read by both schematic and layout |
 | templates/ | netlist templates, one folder per kit |
 | benches/ | ngspice testbenches, one folder per kit |
+| studies/ | ngspice decks of the sizing studies, their runner and the committed results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/fixtures files from elsewhere |
