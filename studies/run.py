@@ -285,15 +285,15 @@ RUN_LISTS = {"mismatch": mismatch_runs, "noise": noise_runs, "headroom": headroo
 ANALYSES = {"mismatch": analyse_mismatch, "noise": analyse_noise, "headroom": analyse_headroom}
 
 
-def header(kit):
+def header(kit, source):
     _, unit_current = unit_of(kit)
     return results.RunHeader(generator="studies/run.py (make study)", date=datetime.date.today().isoformat(),
-                             source=source_revision(), simulator=simulator_version(), pairs=PAIRS,
+                             source=source, simulator=simulator_version(), pairs=PAIRS,
                              threshold_current_per_square_a=mismatch.THRESHOLD_CURRENT_PER_SQUARE_A,
                              unit_current_a=unit_current)
 
 
-def study(kit, studies, jobs):
+def study(kit, studies, jobs, source):
     runs = [run for name in studies for run in RUN_LISTS[name](kit)]
     pending = [run for run in runs if prepare(run)]
     print(f"study {kit}: {len(pending)} of {len(runs)} runs to simulate")
@@ -305,7 +305,7 @@ def study(kit, studies, jobs):
     for name in studies:
         analysed = ANALYSES[name]([run for run in done if run.study == name])
         path = results.RESULTS_FOLDER / f"{name}_{kit}.toml"
-        results.WRITERS[name](path, kit, header(kit), analysed)
+        results.WRITERS[name](path, kit, header(kit, source), analysed)
         written.append((path, analysed))
     return written
 
@@ -330,10 +330,12 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
 
+    # taken before any result is written, which would mark the tree as changed
+    source = source_revision()
     status = 0
     for kit in arguments.kit or sorted(KITS):
         try:
-            written = study(kit, arguments.study or list(STUDIES), max(1, arguments.jobs))
+            written = study(kit, arguments.study or list(STUDIES), max(1, arguments.jobs), source)
         except (SizingError, OSError, KeyError) as error:
             print(f"study {kit}: {error}", file=sys.stderr)
             status = 1
