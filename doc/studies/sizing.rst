@@ -38,7 +38,9 @@ The library and pytest read only those committed files.
 
 Every figure below comes from the results files written by ``make study``
 on 2026-12-25 (8 cores), whose ``[run]`` tables name the generator and
-source revision, and was printed by ``studies/tables.py``. The sign-off
+source revision, and was printed by ``studies/tables.py``. A full run from
+an empty ``build/study`` folder one commit earlier, with the same decks,
+gave the same figures to the last digit. The sign-off
 figures of section 5 come from ``signoff run
 signoff/interpolator_sky130.toml`` (signoff 1.6c) on the same build.
 
