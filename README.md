@@ -58,22 +58,24 @@ substitute package is used.
 ## 4 Verification time
 
 CI must end within 60 minutes. The measured times of `.ci/run` on a clean
-clone are given in the following table, in seconds, with only the SKY130
-weight DAC built. The 8-core column is the run of the final code of this
-revision. The 2-core column is the same run pinned to two cores with
-`taskset -c 0,1`, made one commit earlier, before two pytest cases and a
-label snap were added.
+clone with an empty HOME are given in the following table, in seconds,
+with only the SKY130 weight DAC built. Both columns are runs of the code of
+this revision before this table was written; the 2-core column is pinned
+to two cores with `taskset -c 0,1`.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
-| Install (venv and pip) | 25 | 23 |
-| Build | 1 | 0 |
-| pytest | 1 | 1 |
-| `signoff run signoff/interpolator_sky130.toml` | 15 | 44 |
-| Total | 42 | 69 |
+| Install (venv and pip) | 23 | 23 |
+| Build | 0 | 0 |
+| pytest | 14 | 12 |
+| `signoff run signoff/interpolator_sky130.toml` | 15 | 53 |
+| Total | 53 | 90 |
 
 The spec check (the tail bench at six corners with 40 samples each) takes
-most of the sign-off time.
+most of the sign-off time. About 13 s of pytest is one test that runs a
+study deck three times to show that a seed repeats its draws. The sizing
+studies (`make study`) are not part of CI; from an empty `build/study`
+folder they took 160 s on 8 cores.
 
 ## 5 Repository
 
