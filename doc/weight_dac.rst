@@ -119,9 +119,9 @@ With the b0 unit at half width (W = 1.925 um), the sign-off command's DRC,
 LVS and parasitic extraction passed (``signoff run --only drc,lvs,pex`` on a
 copy of the project with that size table, outside CI).
 
---------------------------------
+-----------------------------------
 3  Tail mismatch after extraction
---------------------------------
+-----------------------------------
 
 The figure is the deviation of the b0 unit's current from the mean unit
 current of the same array, in percent, in one sample. The testbench
@@ -177,9 +177,9 @@ within 7 % of these figures at every corner (the sizing study, section 5).
 The earlier unit of 5.0 x 4.5 um gave 0.459 to 0.556 %, and was shrunk to
 what the sizing code gives for the 0.7 % target.
 
---------------------------------
+-----------------------------------
 4  Own checks and what is not run
---------------------------------
+-----------------------------------
 
 Two own checks run in pytest on the built layout, the one that the sign-off
 command judges. The centroid check takes the drawn gates of each weight

@@ -84,8 +84,8 @@ def room(name, unit_room_v):
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_aspect_is_picked_in_either_order(order):
     corners = {"roomy": corner("roomy", 5e-3, 300e-6), "tight": corner("tight", 5e-3, 300e-6)}
-    rows = [room("roomy", 0.40), room("tight", 0.30)][::order]
-    name, squares = design.required_squares(rows, corners, CURRENT_A, 0.05)
+    rooms = dict([("roomy", 0.40), ("tight", 0.30)][::order])
+    name, squares = design.required_squares(rooms, corners, CURRENT_A, 0.05)
     assert name == "tight"
     assert squares == pytest.approx(2 * CURRENT_A / (300e-6 * 0.25 ** 2))
 
@@ -93,7 +93,7 @@ def test_largest_aspect_is_picked_in_either_order(order):
 def test_no_room_for_a_unit_fails():
     corners = {"shut": corner("shut", 5e-3, 300e-6)}
     with pytest.raises(SizingError, match="no room for a unit"):
-        design.required_squares([room("shut", 0.05)], corners, CURRENT_A, 0.05)
+        design.required_squares({"shut": 0.05}, corners, CURRENT_A, 0.05)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -102,6 +102,23 @@ def test_worst_margin_is_picked_in_either_order(order):
     assert design.worst(rows, key=lambda row: row.margin_v).corner == "b"
     with pytest.raises(SizingError):
         design.worst([], key=lambda row: row.margin_v)
+
+
+def test_headroom_study_of_another_pair_fails(monkeypatch):
+    sizes = load_sizes("sky130")
+    sizes["core"]["pair_width_um"] = 5.0
+    monkeypatch.setattr(design, "load_sizes", lambda kit: sizes)
+    with pytest.raises(SizingError, match="run make study"):
+        design.unit_room_v("sky130")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_studies_ran_the_size_table_unit(kit):
+    table = load_sizes(kit)["weight_dac"]
+    unit = load_results("mismatch", kit).one(device="nmos", corner="tt").unit
+    assert (unit.width_um, unit.length_um) == (table["unit_width_um"]["b0"][0], table["length_um"])
+    noise = load_results("noise", kit).runs[0]
+    assert (noise.width_um, noise.length_um) == (table["unit_width_um"]["b0"][0], table["length_um"])
 
 
 def test_unit_deviation_against_a_written_out_value():

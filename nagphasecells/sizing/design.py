@@ -80,18 +80,37 @@ class HeadroomRow:
         return self.unit_room_v - self.unit_needed_v
 
 
-def headroom(kit, unit_um, multiple=1, folder=None):
+def pair_tails(kit, multiple=1, folder=None):
+    """Tail node of the size table's pair at every headroom run, at peak current."""
     core = section(load_sizes(kit), "core")
     study = load_results("headroom", kit, *([folder] if folder else []))
+    tails = []
+    for run in study.runs:
+        drawn = (run.pair_width_um, run.pair_length_um, run.pair_fingers)
+        wanted = (core["pair_width_um"], core["pair_length_um"], core["pair_fingers"])
+        if drawn != wanted:
+            raise SizingError(f"headroom study of {kit} ran the pair {drawn}, the size table holds {wanted}; "
+                              "run make study")
+        if multiple not in run.width_multiples:
+            raise SizingError(f"headroom run {run.corner} has no pair at {multiple} times the width")
+        tails.append((run, run.peak_tail_v[run.width_multiples.index(multiple)]))
+    return tails
+
+
+def unit_room_v(kit, multiple=1, folder=None):
+    """Room above the switch for the unit, by corner."""
+    switch = section(load_sizes(kit), "core")["switch_vds_v"]
+    return {run.corner: tail - switch for run, tail in pair_tails(kit, multiple, folder)}
+
+
+def headroom(kit, unit_um, multiple=1, folder=None):
+    core = section(load_sizes(kit), "core")
     corners = corners_of(kit, folder)
     current = unit_current_a(kit)
     rows = []
-    for run in study.runs:
-        if multiple not in run.width_multiples:
-            raise SizingError(f"headroom run {run.corner} has no pair at {multiple} times the width")
+    for run, tail in pair_tails(kit, multiple, folder):
         if run.corner not in corners:
             raise SizingError(f"mismatch study has no run at corner {run.corner}")
-        tail = run.peak_tail_v[run.width_multiples.index(multiple)]
         input_cm = run.vdd_v - run.input_cm_drop_v
         needed = overdrive_v(corners[run.corner], *unit_um, current) + core["unit_vds_margin_v"]
         rows.append(HeadroomRow(run.corner, run.vdd_v, run.peak_current_a * run.load_ohm, input_cm,
@@ -139,14 +158,16 @@ def required_length(corners, current_a, target):
     return name, lengths[name]
 
 
-def required_squares(rows, corners, current_a, margin_v):
+def required_squares(rooms, corners, current_a, margin_v):
     """W/L that keeps the overdrive within each corner's room; the largest, with its corner."""
     squares = {}
-    for row in rows:
-        allowed = row.unit_room_v - margin_v
+    for name, room in rooms.items():
+        allowed = room - margin_v
         if allowed <= 0:
-            raise SizingError(f"{row.corner}: the core leaves {row.unit_room_v:.3f} V, no room for a unit")
-        squares[row.corner] = 2 * current_a / (corners[row.corner].transconductance_factor * allowed ** 2)
+            raise SizingError(f"{name}: the core leaves {room:.3f} V, no room for a unit")
+        if name not in corners:
+            raise SizingError(f"mismatch study has no run at corner {name}")
+        squares[name] = 2 * current_a / (corners[name].transconductance_factor * allowed ** 2)
     name = max(squares, key=squares.get)
     return name, squares[name]
 
@@ -170,8 +191,7 @@ def size_unit(kit, folder=None):
     matching, length = required_length(cold, current, target)
     length = snap_up(length)
 
-    rows = headroom(kit, (length, length), folder=folder)
-    limiting, squares = required_squares(rows, corners, current, margin)
+    limiting, squares = required_squares(unit_room_v(kit, folder=folder), corners, current, margin)
     return UnitSize(snap_up(squares * length), length, matching, limiting, squares)
 
 
