@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from nagphasecells.sizes import load_sizes                     # noqa: E402
 from nagphasecells.sizing import SizingError                   # noqa: E402
-from nagphasecells.sizing import mismatch, results             # noqa: E402
+from nagphasecells.sizing import design, mismatch, results     # noqa: E402
 from nagphasecells.sizing.spice_raw import read_raw            # noqa: E402
 
 STUDY_FOLDER = ROOT / "studies"
@@ -102,8 +102,8 @@ def unit_of(kit):
     """Unit size (W, L, fingers) of the weight DAC and its current."""
     table = load_sizes(kit)["weight_dac"]
     width = table["unit_width_um"]["b0"][0]
-    current = table["bias_current_ua"] / len(table["unit_width_um"]["reference"]) * 1e-6
-    return (float(width), float(table["length_um"]), int(table["unit_fingers"])), current
+    size = (float(width), float(table["length_um"]), int(table["unit_fingers"]))
+    return size, design.unit_current_a(kit)
 
 
 def length(kit, value_um):
@@ -177,7 +177,11 @@ def inputs_of(run):
 
 
 def prepare(run):
-    """Fresh run folder; False where an earlier run had exactly these inputs and finished."""
+    """Fresh run folder; False where an earlier run had exactly these inputs and finished.
+
+    The kit's model files are not among the inputs, so a changed PDK needs
+    an empty build/study folder.
+    """
     inputs = inputs_of(run)
     finished = run.folder / "finished"
     if finished.is_file() and all((run.folder / name).is_file() and (run.folder / name).read_text() == text
@@ -231,9 +235,10 @@ def analyse_mismatch(runs):
             sweep = mismatch.pair_sweep(read_raw(run.folder / "mismatch.raw"), *run.size_um[:2], PAIRS)
             statistics.append(mismatch.size_statistics(sweep, density))
         first = members[0]
+        model, _, seed = KITS[first.kit]["devices"][device]
         analysed.append(results.MismatchRun(
-            device=device, model=KITS[first.kit]["devices"][device][0], process=process, section=first.section,
-            corner=first.corner, temp_c=float(temp), seed=KITS[first.kit]["devices"][device][2], c1_v_um=mismatch.fit_c1(statistics),
+            device=device, model=model, process=process, section=first.section, corner=first.corner,
+            temp_c=float(temp), seed=seed, c1_v_um=mismatch.fit_c1(statistics),
             unit_index=[run.size_um for run in members].index(unit_um), sizes=statistics))
     return analysed
 
@@ -299,13 +304,12 @@ def study(kit, studies, jobs, source):
     print(f"study {kit}: {len(pending)} of {len(runs)} runs to simulate")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(simulate, pending))
-    done = runs
 
     written = []
     for name in studies:
-        analysed = ANALYSES[name]([run for run in done if run.study == name])
+        analysed = ANALYSES[name]([run for run in runs if run.study == name])
         path = results.RESULTS_FOLDER / f"{name}_{kit}.toml"
-        results.WRITERS[name](path, kit, header(kit, source), analysed)
+        results.write_results(path, kit, header(kit, source), analysed, name)
         written.append((path, analysed))
     return written
 

@@ -224,8 +224,9 @@ def duty_error_pct(offset_v, swing_v, edge_s, period_s):
     fast; the offset moves the rising and falling crossings apart by twice
     its delay.
     """
-    for name, value in (("offset_v", offset_v), ("swing_v", swing_v), ("edge_s", edge_s), ("period_s", period_s)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise SizingError(f"{name} must be a positive number, not {value!r}")
-    delay = offset_v / (2 * swing_v / edge_s)
-    return 100 * 2 * delay / period_s
+    offset = rules.require_positive("offset_v", offset_v)
+    swing = rules.require_positive("swing_v", swing_v)
+    edge = rules.require_positive("edge_s", edge_s)
+    period = rules.require_positive("period_s", period_s)
+    delay = offset / (2 * swing / edge)
+    return 100 * 2 * delay / period

@@ -139,9 +139,6 @@ def write_results(path, kit, header, runs, kind):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-WRITERS = {kind: (lambda path, kit, header, runs, kind=kind: write_results(path, kit, header, runs, kind))
-           for kind in KINDS}
-
 
 # ----------------------------------------------------------------------
 # Reader

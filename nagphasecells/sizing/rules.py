@@ -27,7 +27,7 @@ def _require_finite(name, value):
     raise SizingError(f"{name} must be a finite real number, got {value!r}")
 
 
-def _require_positive(name, value):
+def require_positive(name, value):
     number = _require_finite(name, value)
     if number <= 0:
         raise SizingError(f"{name} must be positive, got {value!r}")
@@ -57,27 +57,27 @@ def thermal_energy_j(temp_c):
 
 
 def resistor_noise_v2_per_hz(resistance_ohm, temp_c):
-    resistance = _require_positive("resistance_ohm", resistance_ohm)
+    resistance = require_positive("resistance_ohm", resistance_ohm)
     return _result("4kTR", 4.0 * thermal_energy_j(temp_c) * resistance)
 
 
 def ktc_noise_v_rms(capacitance_f, temp_c):
-    capacitance = _require_positive("capacitance_f", capacitance_f)
+    capacitance = require_positive("capacitance_f", capacitance_f)
     return _result("sqrt(kT/C)", math.sqrt(thermal_energy_j(temp_c) / capacitance))
 
 
 def shot_noise_a2_per_hz(current_a):
-    current = _require_positive("current_a", current_a)
+    current = require_positive("current_a", current_a)
     return _result("2qI", 2.0 * ELEMENTARY_CHARGE_C * current)
 
 
 def mos_input_noise_v2_per_hz(gm_s, temp_c):
-    gm = _require_positive("gm_s", gm_s)
+    gm = require_positive("gm_s", gm_s)
     return _result("8kT/(3 gm)", 8.0 * thermal_energy_j(temp_c) / (3.0 * gm))
 
 
 def mos_drain_noise_a2_per_hz(gm_s, temp_c):
-    gm = _require_positive("gm_s", gm_s)
+    gm = require_positive("gm_s", gm_s)
     return _result("8kT gm/3", 8.0 * thermal_energy_j(temp_c) * gm / 3.0)
 
 
@@ -85,19 +85,19 @@ def mos_drain_noise_a2_per_hz(gm_s, temp_c):
 # Mismatch
 # ----------------------------------------------------------------------
 def pelgrom_sigma_dvt_v(c1_v_um, area_um2):
-    c1 = _require_positive("c1_v_um", c1_v_um)
-    area = _require_positive("area_um2", area_um2)
+    c1 = require_positive("c1_v_um", c1_v_um)
+    area = require_positive("area_um2", area_um2)
     return _result("C1/sqrt(WL)", c1 / math.sqrt(area))
 
 
 def current_mismatch(sigma_dvt_v, overdrive_v):
-    sigma = _require_positive("sigma_dvt_v", sigma_dvt_v)
-    overdrive = _require_positive("overdrive_v", overdrive_v)
+    sigma = require_positive("sigma_dvt_v", sigma_dvt_v)
+    overdrive = require_positive("overdrive_v", overdrive_v)
     return _result("2 sigma(dVT)/(VGS - VT)", 2.0 * sigma / overdrive)
 
 
 def area_for_offset_um2(c1_v_um, sigma_dvt_v):
-    c1 = _require_positive("c1_v_um", c1_v_um)
-    sigma = _require_positive("sigma_dvt_v", sigma_dvt_v)
+    c1 = require_positive("c1_v_um", c1_v_um)
+    sigma = require_positive("sigma_dvt_v", sigma_dvt_v)
     ratio = c1 / sigma
     return _result("(C1/sigma(dVT))^2", ratio * ratio)

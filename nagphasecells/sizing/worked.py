@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from . import SizingError
 from .rules import (
-    _require_positive,
+    require_positive,
     ktc_noise_v_rms,
     mos_input_noise_v2_per_hz,
     pelgrom_sigma_dvt_v,
@@ -44,9 +44,9 @@ class WorkedValue:
 
 def compare(computed, printed, tolerance):
     """Relative difference computed/printed - 1, or SizingError when it exceeds tolerance."""
-    computed = _require_positive("computed", computed)
-    printed = _require_positive("printed", printed)
-    tolerance = _require_positive("tolerance", tolerance)
+    computed = require_positive("computed", computed)
+    printed = require_positive("printed", printed)
+    tolerance = require_positive("tolerance", tolerance)
 
     difference = computed / printed - 1.0
     if abs(difference) > tolerance:
