@@ -129,8 +129,12 @@ In the Status column, the two interpolator block rows are
      - pytest cases for a removed ring, a ring with a gap and a device
        outside its ring. The ``guard_ring_removed`` fault in both
        configurations.
-     - Not built yet (check, fault entry). The check is pending in
-       ``nagphasecells:check:ring_continuity``.
+     - Met on SKY130. The check runs in pytest on every built SKY130 cell
+       with these cases, and as ``python -m nagphasecells check-rings``,
+       which the ``guard_ring_removed`` fault of the SKY130 configuration
+       makes fail (caught in the sign-off run of the cross-quad pair
+       datasheet, section 3). The SG13G2 entry is pending in
+       ``nagphasecells:fault:guard_ring_removed``.
    * - R6
      - By the plan's own figures CI takes 72 minutes on a 2-core machine
        with a factor of 2.5, and 97 minutes with SG13G2's measured 1.9 times

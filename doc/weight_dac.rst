@@ -111,6 +111,8 @@ sees the same short path to ``vss`` and every N+ area lies well within the
 channel of met2 tracks above the row, one track per net present in that row.
 The tracks end at a bus of met3 verticals, one per net, at the right edge,
 where the ports are labelled. A contacted p-tap ring encloses the whole cell.
+Each rail's tap stops 0.27 um short of the ring, so that the ring stays one
+closed loop of tap around every gate, and the met1 of rail and ring joins.
 The bounding box is 2276.8 um\ :sup:`2` (sign-off run of section 3).
 
 The generator accepts a unit of another width in any slot. The drawn gate
@@ -198,5 +200,14 @@ drain net, ``ibias`` and ``vss``, and every dummy ``vss`` alone. Its cases
 are two instances with their groups exchanged, in both orders, and one
 missing drain via.
 
-Not run yet: the ring-continuity check, the planted faults, a LEF view and
-the SG13G2 build. These stand in ``signoff/pending``.
+The ring-continuity rule holds the built cell to its entry in
+``rings/sky130.toml``: one substrate ring, closed around all 40 gates, with
+li and met1 closed over it and contacts all round (the cross-quad pair
+datasheet, section 3, gives the rule and its cases). Two planted faults of
+the sign-off configuration act on this cell. In ``guard_ring_removed`` the
+weight DAC is drawn without its ring and the ring command fails, and in
+``cut_spacing`` the cut arrays are spaced one grid step under their rule and
+DRC fails. Both were caught in the sign-off run of section 3.
+
+Not run yet: the half-width unit faults, which need the code-sweep bench, a
+LEF view and the SG13G2 build. These stand in ``signoff/pending``.

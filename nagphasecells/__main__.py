@@ -1,16 +1,16 @@
 # ----------------------------------------------------------------------
 # __main__.py
-# Command line: build layouts and netlists of one kit
+# Command line: build a kit, check its rings
 # ----------------------------------------------------------------------
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import netlist
-from .blocks import weight_dac
+from . import blocks
 from .kits import KitError, load_kit
 from .layout import DrawingError
+from .netlist import NetlistError
 from .sizes import SizeError, load_sizes
 
 
@@ -22,10 +22,13 @@ def build(kit_name, out_folder):
     gds_folder.mkdir(parents=True, exist_ok=True)
     netlist_folder.mkdir(parents=True, exist_ok=True)
 
-    drawing, array = weight_dac.draw(kit, sizes)
-    drawing.write(gds_folder / f"{weight_dac.CELL}.gds", array.cell)
-    (netlist_folder / f"{weight_dac.CELL}.spice").write_text(netlist.weight_dac(kit, sizes))
-    return [weight_dac.CELL]
+    built = []
+    for cell, block in blocks.cells():
+        drawing, top = block.layout_view(kit, sizes, cell)
+        drawing.write(gds_folder / f"{cell}.gds", top)
+        (netlist_folder / f"{cell}.spice").write_text(block.schematic_view(kit, sizes, cell))
+        built.append(cell)
+    return built
 
 
 def main(argv=None):
@@ -34,12 +37,20 @@ def main(argv=None):
     build_command = commands.add_parser("build", help="draw every layout and netlist of a kit")
     build_command.add_argument("--kit", required=True)
     build_command.add_argument("--out", default=None, help="output folder (default build/KIT)")
+    rings_command = commands.add_parser("check-rings", help="hold every built cell to the expected-ring list")
+    rings_command.add_argument("--kit", required=True)
+    rings_command.add_argument("--gds", default=None, help="folder of built GDS (default build/KIT/gds)")
+    rings_command.add_argument("--rings", default=None, help="expected-ring list (default rings/KIT.toml)")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "check-rings":
+        from .checks import rings
+        return rings.command(arguments.kit, arguments.gds, arguments.rings)
 
     out_folder = Path(arguments.out or f"build/{arguments.kit}")
     try:
         cells = build(arguments.kit, out_folder)
-    except (KitError, SizeError, DrawingError) as error:
+    except (KitError, SizeError, DrawingError, NetlistError) as error:
         print(f"nagphasecells: {error}", file=sys.stderr)
         return 1
     print(f"built {', '.join(cells)} in {out_folder}")

@@ -5,6 +5,7 @@
 
 import math
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 KIT_FOLDER = Path(__file__).resolve().parent.parent / "kits"
@@ -12,6 +13,15 @@ KIT_FOLDER = Path(__file__).resolve().parent.parent / "kits"
 
 class KitError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Kind:
+    """A MOS or tap kind: its implant layer, and its well with the enclosure rule (nm)."""
+    name: str
+    implant: str
+    well: str = None
+    well_enclosure: int = 0
 
 
 class Kit:
@@ -99,6 +109,36 @@ class Kit:
         if key not in supply:
             raise KitError(f"kit '{self.name}': supply '{key}' is missing from [supply] in {self.path.name}")
         return float(supply[key])
+
+    def _kind(self, section, name):
+        kinds = self._section(section)
+        entry = kinds.get(name)
+        if not isinstance(entry, dict):
+            raise KitError(f"kit '{self.name}': kind '{name}' is missing from [{section}] in {self.path.name}")
+        implant = entry.get("implant")
+        if not isinstance(implant, str):
+            raise KitError(f"kit '{self.name}': [{section}.{name}] needs an implant layer")
+        self.layer(implant)
+        well = entry.get("well")
+        if well is None:
+            return Kind(name=name, implant=implant)
+        self.layer(well)
+        if "well_enclosure" not in entry:
+            raise KitError(f"kit '{self.name}': [{section}.{name}] has a well but no well_enclosure rule")
+        return Kind(name=name, implant=implant, well=well, well_enclosure=self.rule(entry["well_enclosure"]))
+
+    def mos_kind(self, name):
+        return self._kind("mos", name)
+
+    def tap_kind(self, name):
+        return self._kind("taps", name)
+
+    def tap_metal(self):
+        metal = self.table.get("tap_metal")
+        if not isinstance(metal, str):
+            raise KitError(f"kit '{self.name}': {self.path.name} has no tap_metal")
+        self.layer(metal)
+        return metal
 
     def connections(self):
         """Cuts with the conductors that they join, for the own connectivity checks."""

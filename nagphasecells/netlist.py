@@ -22,8 +22,3 @@ def render(kit, template_name, **values):
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template(template_name).render(**values)
 
-
-def weight_dac(kit, sizes):
-    from .blocks import weight_dac as block
-    return render(kit, "weight_dac.spice.j2", ports=block.PORTS, devices=block.schematic_devices(sizes),
-                  nmos=kit.device("nmos"), bulk=block.SOURCE_NET)

@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from nagphasecells.blocks import weight_dac
+from nagphasecells import blocks
+from nagphasecells.blocks import cross_quad_pair, weight_dac
 from nagphasecells.checks import centroid, wiring
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
@@ -36,13 +37,31 @@ def test_built_weight_dac_is_wired_as_grouped(sky130):
     assert faults == []
 
 
-def test_built_weight_dac_is_the_current_drawing(sky130, dac):
-    _, layout, cell = built("sky130", weight_dac.CELL)
-    drawing, array = dac
+@pytest.mark.parametrize("name, block", blocks.cells(), ids=[name for name, _ in blocks.cells()])
+def test_built_cell_is_the_current_drawing(sky130, sky130_sizes, name, block):
+    _, layout, cell = built("sky130", name)
+    drawing, top = block.layout_view(sky130, sky130_sizes, name)
     for index in drawing.layout.layer_indexes():
         info = drawing.layout.get_info(index)
+        fresh = db.Region(top.begin_shapes_rec(index))
+        if fresh.is_empty():
+            continue
         built_index = layout.find_layer(info.layer, info.datatype)
         assert built_index is not None, f"layer {info} is missing from the build"
-        fresh = db.Region(array.cell.begin_shapes_rec(index))
         stored = db.Region(cell.begin_shapes_rec(built_index))
         assert (fresh ^ stored).is_empty(), f"layer {info} differs: rebuild with 'make build'"
+
+
+@pytest.mark.parametrize("name, block", blocks.cells(), ids=[name for name, _ in blocks.cells()])
+def test_built_schematic_is_the_current_one(sky130, sky130_sizes, name, block):
+    path = BUILD / "sky130" / "netlist" / f"{name}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run 'make build' first")
+    assert path.read_text() == block.schematic_view(sky130, sky130_sizes, name)
+
+
+def test_built_pairs_are_common_centroid(sky130):
+    for name in cross_quad_pair.CELLS:
+        path, _, _ = built("sky130", name)
+        result = centroid.check_gds(path, name, sky130)
+        assert result.ok, centroid.report(result)

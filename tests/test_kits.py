@@ -62,3 +62,24 @@ def test_rule_off_the_nm_grid_fails(tmp_path):
     kit = load_kit("uncited", folder=tmp_path)
     with pytest.raises(KitError, match="not a whole number of nm"):
         kit.rule("diff_width")
+
+
+def test_mos_and_tap_kinds_come_from_the_table(sky130):
+    pmos = sky130.mos_kind("pmos")
+    assert (pmos.implant, pmos.well, pmos.well_enclosure) == ("psdm", "nwell", 180)
+    assert sky130.mos_kind("nmos").well is None
+    assert sky130.tap_kind("well").implant == "nsdm"
+    assert sky130.tap_metal() == "met1"
+    with pytest.raises(KitError, match="kind 'nokit_fet' is missing from \\[mos\\]"):
+        sky130.mos_kind("nokit_fet")
+
+
+def test_well_kind_without_its_enclosure_rule_fails(tmp_path):
+    text = (KIT_FOLDER / "sky130.toml").read_text()
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith('well_enclosure = "nwell_pdiff_enclosure"')]
+    assert len(kept) == len(lines) - 1
+    (tmp_path / "sky130.toml").write_text("\n".join(kept) + "\n")
+    kit = load_kit("sky130", folder=tmp_path)
+    with pytest.raises(KitError, match="has a well but no well_enclosure rule"):
+        kit.mos_kind("pmos")

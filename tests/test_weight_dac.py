@@ -9,7 +9,6 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from nagphasecells import netlist
 from nagphasecells.blocks import weight_dac
 from nagphasecells.layout import Drawing, DrawingError, cut_array
 from nagphasecells.layout.mirror_array import GROUP_PROPERTY, MirrorArrayError
@@ -99,7 +98,7 @@ def test_dummy_ring_closes_the_array(dac):
 
 
 def test_schematic_holds_the_same_units(sky130, sky130_sizes):
-    text = netlist.weight_dac(sky130, sky130_sizes)
+    text = weight_dac.schematic(sky130, sky130_sizes)
     lines = [line.split() for line in text.splitlines() if line.startswith("X")]
     drains = Counter(line[1] for line in lines)
     assert drains == Counter({"vss": 22, "out_b3": 8, "out_b2": 4, "ibias": 2,
@@ -173,12 +172,34 @@ def test_half_width_unit_straps_reach_track_and_rail(half_width_dac):
 def test_mos_generator_refuses_what_it_cannot_draw(sky130):
     from nagphasecells.layout import draw_mos
     drawing = Drawing(sky130)
-    with pytest.raises(DrawingError, match="'pmos' is not drawn"):
-        draw_mos(drawing, "pmos", 5000, 4500)
-    with pytest.raises(DrawingError, match="no room for a gate pad"):
-        draw_mos(drawing, "nmos", 1000, 500, fingers=2)
+    with pytest.raises(DrawingError, match="'nokit_fet' is not drawn"):
+        draw_mos(drawing, "nokit_fet", 5000, 4500)
     with pytest.raises(DrawingError, match="under the minimum"):
         draw_mos(drawing, "nmos", 145, 4500)
+
+
+def test_short_gates_share_one_pad_left_of_the_source(sky130):
+    from nagphasecells.layout import draw_mos
+    mos = draw_mos(Drawing(sky130), "nmos", 1000, 150, fingers=2)
+    pads = mos.terminals["G"]
+    source = mos.terminals["S"][0]
+    assert len(pads) == 1
+    assert pads[0][2] + sky130.rule("met1_space") == source[0]
+    assert mos.left <= pads[0][0] < 0
+    assert pads[0][1] > max(strap[3] for strap in mos.terminals["S"] + mos.terminals["D"])
+
+
+def test_pmos_sits_in_its_well(sky130):
+    from nagphasecells.layout import draw_mos
+    drawing = Drawing(sky130)
+    mos = draw_mos(drawing, "pmos", 1000, 150)
+    enclosure = sky130.rule("nwell_pdiff_enclosure")
+    left, bottom, right, top = mos.diff
+    assert mos.well[0] <= left - enclosure and mos.well[1] <= bottom - enclosure
+    assert mos.well[2] >= right + enclosure and mos.well[3] >= top + enclosure
+    assert min(mos.well[2] - mos.well[0], mos.well[3] - mos.well[1]) >= sky130.rule("nwell_width")
+    assert mos.cell.shapes(drawing.layer("psdm")).size() == 1
+    assert mos.cell.shapes(drawing.layer("nsdm")).size() == 0
 
 
 def test_mos_fingers_alternate_source_and_drain(sky130):

@@ -5,11 +5,14 @@
 
 from dataclasses import dataclass
 
+from .. import netlist
 from ..layout import Drawing, draw_mirror_array
 from ..layout.mirror_array import Group
 from ..sizes import SizeError, length_nm, section
 
 CELL = "weight_dac"
+CELLS = [CELL]
+TEMPLATE = "weight_dac.spice.j2"
 PORTS = ["ibias", "out_b0", "out_b1", "out_b2", "out_b3", "out_fix", "vss"]
 GATE_NET = "ibias"
 SOURCE_NET = "vss"
@@ -94,3 +97,20 @@ def schematic_devices(sizes, placement=PLACEMENT):
         devices.append({"name": f"Mdummy_{index}", "drain": SOURCE_NET, "gate": SOURCE_NET,
                         "source": SOURCE_NET, "w_um": dac.dummy_width / 1000.0, "l_um": dac.length / 1000.0})
     return devices
+
+
+def schematic(kit, sizes, placement=PLACEMENT):
+    return netlist.render(kit, TEMPLATE, ports=PORTS, devices=schematic_devices(sizes, placement),
+                          nmos=kit.device("nmos"), bulk=SOURCE_NET)
+
+
+# ----------------------------------------------------------------------
+# Views of the build
+# ----------------------------------------------------------------------
+def layout_view(kit, sizes, cell):
+    drawing, array = draw(kit, sizes)
+    return drawing, array.cell
+
+
+def schematic_view(kit, sizes, cell):
+    return schematic(kit, sizes)

@@ -88,7 +88,10 @@ def instance_nets(layout, cell, kit):
 
 
 def check(layout, cell, kit, group_nets, common_nets, dummy_nets):
-    """Every instance touches exactly its group's net and the common nets, and a dummy only its own."""
+    """Every instance touches exactly its group's nets and the common nets, and a dummy only its own.
+
+    A group's nets are one net name or a collection of them.
+    """
     nets = instance_nets(layout, cell, kit)
     faults = []
     seen = 0
@@ -100,7 +103,8 @@ def check(layout, cell, kit, group_nets, common_nets, dummy_nets):
         if group == DUMMY_GROUP:
             expected = frozenset(dummy_nets)
         elif group in group_nets:
-            expected = frozenset(set(common_nets) | {group_nets[group]})
+            own = group_nets[group]
+            expected = frozenset(set(common_nets) | ({own} if isinstance(own, str) else set(own)))
         else:
             raise CheckError(f"instance group '{group}' has no net")
         key = (instance.trans.disp.x, instance.trans.disp.y)

@@ -5,8 +5,8 @@
 
 from .drawing import Drawing, DrawingError, cut_array
 from .mos import draw_mos
-from .rings import draw_substrate_ring
+from .rings import draw_ring, draw_substrate_ring
 from .mirror_array import draw_mirror_array, MirrorArrayError
 
-__all__ = ["Drawing", "DrawingError", "cut_array", "draw_mos", "draw_substrate_ring",
+__all__ = ["Drawing", "DrawingError", "cut_array", "draw_mos", "draw_ring", "draw_substrate_ring",
            "draw_mirror_array", "MirrorArrayError"]

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # rings.py
-# Substrate guard ring of contacted p-tap
+# Substrate and well guard rings of contacted tap
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -10,20 +10,28 @@ from .drawing import cut_array
 
 @dataclass
 class Ring:
+    kind: str
     inner: tuple
     outer: tuple
     width: int
     sides: dict
+    well: tuple = None
 
 
 def ring_width(kit):
     return kit.rule("licon_size") + 2 * kit.rule("tap_licon_enclosure_one")
 
 
-def draw_substrate_ring(drawing, cell, inner, width=None):
-    """Close a p-tap ring around the inner box, contacted up to met1 on every side."""
+def draw_ring(drawing, cell, inner, kind="substrate", width=None):
+    """Close a ring of tap around the inner box, contacted up to met1 on every side.
+
+    The tap kind comes from the kit table: a substrate ring sits in the
+    substrate, and a well ring sits inside its own well, which covers the
+    ring and everything inside it.
+    """
     kit = drawing.kit
     rule = kit.rule
+    tap = kit.tap_kind(kind)
     width = width or ring_width(kit)
     left, bottom, right, top = inner
 
@@ -42,7 +50,7 @@ def draw_substrate_ring(drawing, cell, inner, width=None):
         drawing.box(cell, "tap", *box)
         drawing.box(cell, "li", *box)
         drawing.box(cell, "met1", *box)
-        drawing.box(cell, "psdm", box[0] - implant, box[1] - implant, box[2] + implant, box[3] + implant)
+        drawing.box(cell, tap.implant, box[0] - implant, box[1] - implant, box[2] + implant, box[3] + implant)
 
         # vertical sides stop short of the corners, which the horizontal sides contact
         region = box if key in ("bottom", "top") else (box[0], box[1] + tap_enclosure, box[2], box[3] - tap_enclosure)
@@ -50,4 +58,12 @@ def draw_substrate_ring(drawing, cell, inner, width=None):
         cut_array(drawing, cell, "mcon", region, rule("mcon_size"), rule("mcon_space"), mcon_enclosure, mcon_enclosure)
 
     outer = (left - width, bottom - width, right + width, top + width)
-    return Ring(inner=inner, outer=outer, width=width, sides=sides)
+    well = None
+    if tap.well:
+        margin = tap.well_enclosure
+        well = drawing.box(cell, tap.well, outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
+    return Ring(kind=kind, inner=inner, outer=outer, width=width, sides=sides, well=well)
+
+
+def draw_substrate_ring(drawing, cell, inner, width=None):
+    return draw_ring(drawing, cell, inner, "substrate", width)

@@ -1,0 +1,185 @@
+.. ----------------------------------------------------------------------
+.. cross_quad_pair.rst
+.. Cross-quad pair datasheet, SKY130
+.. ----------------------------------------------------------------------
+
+=========================
+Cross-quad pairs, SKY130
+=========================
+
+-----------
+1  Design
+-----------
+
+The cross-quad pair is a differential pair of two matched devices, A and B,
+on a shared source. Each device is split into four equal segments, placed so
+that both devices have their centroid at the centre of the pair. Two cells
+are drawn from the same generator:
+
+* ``cross_quad_nmos`` is the interpolator core's I or Q pair,
+  ``sky130_fd_pr__nfet_01v8`` with W = 4 um and L = 0.15 um per device, the
+  core's pair size in the size table (finding R14). It sits in a
+  substrate ring.
+* ``cross_quad_pmos`` is the same structure in ``sky130_fd_pr__pfet_01v8``,
+  in one n-well with a well ring, and a substrate ring outside the well. No
+  block of this release uses it, so it is drawn at the NMOS pair's size.
+
+Each segment is one finger of W = 1 um. Both schematics are rendered from
+``templates/sky130/cross_quad_pair.spice.j2`` with the sizes that the
+layout reads, one device per segment and one per dummy. With the C1 of the
+sizing study (section 3), one sigma of the pair's offset is C1 / sqrt(WL) =
+6.6 mV for the NMOS pair and 10.6 mV for the PMOS pair.
+
+The ports of ``cross_quad_nmos`` are listed in the following table. The
+PMOS cell has the same ports, with ``vdd`` for the well and its dummies and
+``vss`` for the outer substrate ring alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Port
+     - Direction
+     - Layer
+     - Description
+   * - gate_a
+     - input
+     - met3
+     - Gate of device A
+   * - gate_b
+     - input
+     - met3
+     - Gate of device B
+   * - drain_a
+     - output
+     - met3
+     - Drain of device A
+   * - drain_b
+     - output
+     - met3
+     - Drain of device B
+   * - source
+     - inout
+     - met3
+     - Shared source (the tail node)
+   * - vss
+     - supply
+     - met1
+     - Bulk, dummies and the substrate ring
+
+-----------
+2  Layout
+-----------
+
+The eight segments fill two rows of four, and one dummy closes each end of
+each row. The placement is given in the following table, top row first (D
+is a dummy).
+
+.. list-table::
+   :header-rows: 0
+   :widths: 16 16 16 16 16 16
+
+   * - D
+     - B
+     - A
+     - A
+     - B
+     - D
+   * - D
+     - A
+     - B
+     - B
+     - A
+     - D
+
+A has one segment at each end of the lower row and two in the middle of the
+upper row, and B the reverse, so a gradient in either direction moves both
+devices alike. Every segment has the same orientation. The column pitch is
+1.79 um and the row pitch 6.33 um.
+
+A 0.15 um gate leaves no room for a gate contact between the source and
+drain straps, so the generator carries the gate poly past the source to one
+contact and met1 pad on the left of each segment. Source, drain and gate
+then rise side by side in met1 to a channel of five met2 tracks above each
+row, in the order ``gate_a``, ``drain_a``, ``source``, ``drain_b``,
+``gate_b``. Both rows carry the same tracks at the same length, so the two
+halves of each device see equal gate and drain straps, and the order is
+symmetric in A and B. Each net's tracks join a met3 vertical at the right
+edge, where its port is labelled. The dummies tie gate, source and drain to
+the tap rail under their row.
+
+The NMOS pair's rails are p-tap, and a contacted p-tap ring closes around
+the cell. In the PMOS pair the rails are n-tap in the n-well, a contacted
+n-tap ring runs just inside the well's edge (0.18 um, difftap.10), and a
+p-tap ring runs outside it at 0.13 um (difftap.11). In both cells every
+rail's tap stops 0.27 um short of the ring, so that the ring is one closed
+loop of tap around every gate, and met1 joins rail and ring.
+
+The bounding boxes are 17.61 x 14.73 um (259.4 um\ :sup:`2`) for the NMOS
+pair and 19.05 x 16.17 um (308.0 um\ :sup:`2`) for the PMOS pair, from
+the sign-off run of section 3. The met3 bus and the ring gaps take most of
+this. The plan gives 1000 um\ :sup:`2` to the core's two pairs with their
+ring.
+
+-----------------------
+3  Sign-off and checks
+-----------------------
+
+``signoff run signoff/interpolator_sky130.toml`` (signoff 1.6c) on the build
+of this revision passed DRC (the kit's KLayout deck and Magic's full rules),
+LVS (Magic and netgen, with the dummies in the schematic) and parasitic
+extraction with wiring capacitance for both cells. No testbench measures the
+pairs yet, and the sign-off command says so in its spec notes.
+
+The own checks below run in pytest on the built cells and on fresh
+drawings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Check
+     - What it requires
+     - Result on the built cells
+   * - Centroid
+     - The gate-area centroid of each device within one column pitch and
+       one row pitch of the centre of all the pair's gates
+     - A and B at zero offset in both cells
+   * - Wiring
+     - Every segment touches exactly its device's gate, drain and the
+       source, and every dummy only the rail, in the connectivity that
+       klayout.db extracts
+     - No fault in either cell
+   * - Equal straps
+     - The met1 straps of a device's segments in the two rows have equal
+       lengths, and every met2 track of a net has one extent
+     - Holds in both cells
+   * - Ring continuity
+     - Each ring that ``rings/sky130.toml`` lists is one closed loop of tap
+       around every gate, with li and met1 closed over it and every point
+       within 1 um of a licon and of an mcon; a well ring is required in
+       every n-well, around the gates in that well
+     - Both rings of the PMOS pair and the NMOS pair's ring hold
+
+The centroid check fails a placement with A and B shifted one and a half
+pitches apart, and a device moved by one pitch and one grid step. A pair
+drawn with A and B side by side in both rows, however, lies exactly one
+pitch off the centre and passes. The test for it is kept as a listed miss
+(``nagphasecells:miss:centroid_side_by_side_pair``).
+
+The ring-continuity rule also runs as ``python -m nagphasecells
+check-rings --kit sky130``, which exits non-zero and names cell and ring
+when a ring fails. Its pytest cases are a ring removed, a gap of one grid
+step in the tap and in met1 alone, cuts missing along one side beyond the
+reach (and a case just inside it), a device outside its ring, rails joined
+to the ring, a second n-well without its ring, a cell missing from the list,
+a listed cell with no layout, and a missing or garbled list or GDS. The
+sign-off configuration plants two faults that these cells share with the
+weight DAC, and the sign-off run of this section caught both. In
+``guard_ring_removed`` the weight DAC is drawn without its substrate ring,
+and the ring command fails on it. In ``cut_spacing`` every cut array is
+spaced one grid step under its rule, and DRC fails.
+
+Not run: a testbench on the pairs (their offset and gm come from the sizing
+study), a LEF view, and the SG13G2 cells, which stand in
+``signoff/pending``.

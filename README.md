@@ -17,6 +17,8 @@ The cells built so far are listed in the following table.
 | Cell | Kit | Contents | Status |
 |---|---|---|---|
 | weight_dac | SKY130 | 16 unit NMOS current sources in binary groups (1, 2, 4, 8) and one fixed unit, a two-unit reference, a ring of 22 dummies and a substrate ring, placed common-centroid | DRC, LVS, extraction and the tail-mismatch row pass in sign-off (doc/weight_dac.rst) |
+| cross_quad_nmos | SKY130 | the core's NMOS pair, two devices of four segments each in two rows (ABBA over BAAB), dummies at the row ends, shared source, in a substrate ring | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
+| cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
 codes the noise and mismatch rules of the group's lecture notes and reads
@@ -37,6 +39,9 @@ Two commands serve every user of the repository:
 `make check` fails when pytest fails or when either sign-off run fails.
 `python -m nagphasecells build --kit sky130` builds one kit into
 `build/sky130/` (GDS in `gds/`, schematic netlists in `netlist/`).
+`python -m nagphasecells check-rings --kit sky130` holds every built cell
+to the expected-ring list `rings/sky130.toml` and exits non-zero, naming
+cell and ring, when a ring is missing, open or does not enclose its gates.
 `.ci/run` installs, builds, runs `make check`, prints the time of each step
 and then prints `signoff/pending`.
 
@@ -83,10 +88,11 @@ folder they took 160 s on 8 cores.
 |---|---|
 | nagphasecells/ | the library: kits, sizes, netlist, layout generators, blocks, own checks |
 | kits/ | rule tables, one per kit, each rule citing the kit's design rules |
+| rings/ | expected-ring lists, one per kit, kept apart from the drawing code |
 | sizes/ | size tables read by both schematic and layout |
 | templates/ | netlist templates, one folder per kit |
 | benches/ | ngspice testbenches, one folder per kit |
 | studies/ | ngspice decks of the sizing studies, their runner and the committed results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
-| tests/ | pytest; tests/cases holds the project's own inputs, tests/fixtures files from elsewhere |
+| tests/ | pytest; tests/cases holds the project's own inputs, tests/fixtures files from elsewhere, tests/faults the patches of the planted faults |
