@@ -6,8 +6,8 @@
 PYTHON  ?= python3
 VENV    := .venv
 VPYTHON := $(VENV)/bin/python
-KITS    := sky130
-CONFIGS := signoff/interpolator_sky130.toml
+KITS    := sky130 sg13g2
+CONFIGS := signoff/interpolator_sky130.toml signoff/interpolator_sg13g2.toml
 JOBS    ?=
 
 .PHONY: all install build test check study clean

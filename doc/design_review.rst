@@ -113,9 +113,13 @@ In the Status column, the two interpolator block rows are
        now gives (3.85 x 4.2 um). The worst sigma is 0.668 % at ff_cold,
        and the sizing code's prediction lies within 7 % of it at every
        corner (the weight DAC datasheet, section 3, and the sizing study,
-       section 5). The SG13G2 unit is sized (12.45 x 6.1 um, 76 um\
-       :sup:`2`, more than the plan's 34 um\ :sup:`2`) but its weight DAC
-       is not drawn yet (``nagphasecells:cell:weight_dac_sg13g2``).
+       section 5). Met on SG13G2 after extraction with the unit of the
+       sizing code (12.45 x 6.1 um in two fingers, 76 um\ :sup:`2`, more
+       than the plan's 34 um\ :sup:`2`). The worst sigma is 0.539 % at
+       ff_cold, and a 300-sample run at ss_cold gave 0.604 % against the
+       predicted 0.648 % (the weight DAC datasheet, section 4). The SG13G2
+       array takes 6678 um\ :sup:`2`, which puts the area row at risk
+       (``nagphasecells:block:interpolator_sg13g2``).
    * - R5
      - The planned ring-continuity check tests only the rings that it
        finds. The ``guard_ring_removed`` fault takes the weight DAC's ring
@@ -129,12 +133,13 @@ In the Status column, the two interpolator block rows are
      - pytest cases for a removed ring, a ring with a gap and a device
        outside its ring. The ``guard_ring_removed`` fault in both
        configurations.
-     - Met on SKY130. The check runs in pytest on every built SKY130 cell
+     - Met on both kits. The check runs in pytest on every built cell
        with these cases, and as ``python -m nagphasecells check-rings``,
        which the ``guard_ring_removed`` fault of the SKY130 configuration
        makes fail (caught in the sign-off run of the cross-quad pair
-       datasheet, section 3). The SG13G2 entry is pending in
-       ``nagphasecells:fault:guard_ring_removed``.
+       datasheet, section 3). The SG13G2 configuration carries the same
+       fault, caught on the SG13G2 weight DAC (the weight DAC datasheet,
+       section 5).
    * - R6
      - By the plan's own figures CI takes 72 minutes on a 2-core machine
        with a factor of 2.5, and 97 minutes with SG13G2's measured 1.9 times
@@ -191,8 +196,10 @@ In the Status column, the two interpolator block rows are
        own section (the architecture, section 4.1).
      - The locked limits files. The duty bench at both skewed corners.
      - Naming in place. The locked limits files of both kits name the
-       skewed corners by device and pick ``sf`` or ``fs`` per kit. The duty
-       bench is not built yet (the two interpolator block rows).
+       skewed corners by device and pick ``sf`` or ``fs`` per kit, and the
+       tail row runs at both skewed corners on both kits (the weight DAC
+       datasheet, sections 3 and 4). The duty bench is not built yet (the
+       two interpolator block rows).
    * - R10
      - The headroom table used the gate voltage at 10 uA for a pair that
        carries 160 uA at code 0, and left out body effect. An SG13G2 device
@@ -218,9 +225,10 @@ In the Status column, the two interpolator block rows are
      - The tail deck derives its held voltages from ``{vdd}`` (the
        architecture, section 4.1).
      - The ``tail_mismatch`` row at every corner.
-     - Runs at all six corners on SKY130 (the weight DAC datasheet,
-       section 3). ``benches/sky130/tail.sp`` holds its outputs at
-       ``{vdd}`` - 1.16 V. The SG13G2 tail bench is not built yet.
+     - Runs at all six corners on both kits (the weight DAC datasheet,
+       sections 3 and 4). ``benches/sky130/tail.sp`` holds its outputs at
+       ``{vdd}`` - 1.16 V, and ``benches/sg13g2/tail.sp`` at ``{vdd}`` -
+       0.794 V, the unit drain voltage of the SG13G2 stack at ss_hot.
    * - R12
      - At code 0 the Q tail carries no current and floats up, so the step
        to code 1 settles over about 4 ns.

@@ -1,11 +1,11 @@
 .. ----------------------------------------------------------------------
 .. weight_dac.rst
-.. Weight DAC datasheet, SKY130
+.. Weight DAC datasheet, SKY130 and SG13G2
 .. ----------------------------------------------------------------------
 
-======================
-Weight DAC, SKY130
-======================
+==========
+Weight DAC
+==========
 
 -----------
 1  Design
@@ -122,7 +122,7 @@ LVS and parasitic extraction passed (``signoff run --only drc,lvs,pex`` on a
 copy of the project with that size table, outside CI).
 
 -----------------------------------
-3  Tail mismatch after extraction
+3  Tail mismatch after extraction, SKY130
 -----------------------------------
 
 The figure is the deviation of the b0 unit's current from the mean unit
@@ -179,8 +179,85 @@ within 7 % of these figures at every corner (the sizing study, section 5).
 The earlier unit of 5.0 x 4.5 um gave 0.459 to 0.556 %, and was shrunk to
 what the sizing code gives for the 0.7 % target.
 
+-----------
+4  SG13G2
+-----------
+
+The SG13G2 weight DAC is drawn by the same placement code and generators
+from the SG13G2 rule table, with no other change. Each unit is
+``sg13_lv_nmos`` with W = 12.45 um in two fingers of 6.225 um and L = 6.1 um
+(75.9 um\ :sup:`2`), as the sizing code gives it for 0.7 % at -40 C (the
+sizing study, section 5). Two fingers keep each finger within the model's
+10 um. Cont lands directly on Metal1, since the kit has no local
+interconnect, and the substrate ring and row rails are Activ under pSD.
+The schematic comes from ``templates/sg13g2/weight_dac.spice.j2`` and the
+sizes from ``sizes/sg13g2.toml``. The ports are those of section 1.
+
+The column pitch is 13.86 um and the row pitch 10.89 um, and the bounding
+box is 118.44 x 56.39 um (6678.2 um\ :sup:`2`, sign-off run below). This is
+more than twice the 3000 um\ :sup:`2` that the plan gives the array, which
+the SG13G2 interpolator row of ``signoff/pending`` carries. The 22 dummies
+take more than half of the slots.
+
+The testbench ``benches/sg13g2/tail.sp`` holds every output at vdd - 0.794 V
+(0.286 V at 1.08 V). This is the unit drain voltage at ss_hot, the tightest
+stack, where the input common mode sits 0.13 V under vdd, the pair VGS at
+its peak current is 0.614 V and the switch takes 0.05 V (the sizing study,
+section 6). At ss_cold the real tail sits 69 mV lower, where the unit still
+has 36 mV of margin.
+
+The results are given in the following table. They come from
+``signoff run signoff/interpolator_sg13g2.toml`` (signoff 1.6c, 8 cores) on
+the build of this revision, with 40 fixed-seed samples at each corner on
+the Magic-extracted netlist with wiring capacitance. The mean deviation and
+unit current were read from the same runs' logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - Sigma (%)
+     - Mean deviation (%)
+     - Mean unit current (uA)
+   * - tt
+     - 0.429
+     - -0.106
+     - 10.13
+   * - ss_cold
+     - 0.538
+     - -0.132
+     - 9.65
+   * - ss_hot
+     - 0.317
+     - -0.079
+     - 9.81
+   * - ff_cold
+     - 0.539
+     - -0.133
+     - 10.52
+   * - nfast_pslow_hot
+     - 0.322
+     - -0.081
+     - 9.93
+   * - nslow_pfast_cold
+     - 0.529
+     - -0.130
+     - 10.37
+
+The worst sigma is 0.539 % at ff_cold, against the limit of 1 %. The sizing
+code predicts 0.648 % at ss_cold and 0.675 % at ff_cold, 20 to 25 % above
+these figures. The 40 samples share their seeds at every corner, so a
+sampling error moves all six alike. A run of 300 samples at ss_cold
+(``signoff sim signoff/interpolator_sg13g2.toml tail --corner ss_cold
+--samples 300``, outside CI) gave 0.604 %, which the prediction exceeds by
+7 %, as on SKY130.
+
+DRC with the kit's KLayout deck, LVS with Magic and netgen, and parasitic
+extraction passed in the same run. No SG13_dev PCell is used.
+
 -----------------------------------
-4  Own checks and what is not run
+5  Own checks and what is not run
 -----------------------------------
 
 Two own checks run in pytest on the built layout, the one that the sign-off
@@ -200,14 +277,64 @@ drain net, ``ibias`` and ``vss``, and every dummy ``vss`` alone. Its cases
 are two instances with their groups exchanged, in both orders, and one
 missing drain via.
 
-The ring-continuity rule holds the built cell to its entry in
-``rings/sky130.toml``: one substrate ring, closed around all 40 gates, with
-li and met1 closed over it and contacts all round (the cross-quad pair
-datasheet, section 3, gives the rule and its cases). Two planted faults of
-the sign-off configuration act on this cell. In ``guard_ring_removed`` the
-weight DAC is drawn without its ring and the ring command fails, and in
-``cut_spacing`` the cut arrays are spaced one grid step under their rule and
-DRC fails. Both were caught in the sign-off run of section 3.
+Both checks run on the built cells of both kits.
 
-Not run yet: the half-width unit faults, which need the code-sweep bench, a
-LEF view and the SG13G2 build. These stand in ``signoff/pending``.
+The ring-continuity rule holds each built cell to its entry in
+``rings/sky130.toml`` or ``rings/sg13g2.toml``: one substrate ring, closed
+around every gate, with the conductors up to metal1 closed over it and
+contacts all round (the cross-quad pair datasheet, section 3, gives the
+rule and its cases). Two planted faults of each sign-off configuration act
+on this cell. In ``guard_ring_removed`` the weight DAC is drawn without its
+ring and the ring command fails, and in ``cut_spacing`` the cut arrays are
+spaced one grid step under their rule and DRC fails. Both were caught on
+both kits in the sign-off runs of sections 3 and 4.
+
+On SG13G2 the own LU.b and wide-metal spacing scripts also run on the built
+cell (section 6).
+
+Not run yet: the half-width unit faults, which need the code-sweep bench,
+and a LEF view. These stand in ``signoff/pending``.
+
+------------------------------------
+6  Own SG13G2 rule scripts
+------------------------------------
+
+Two rules of the SG13G2 layout rules are measured by the project's own
+scripts as well as by the kit's deck. Both run in pytest on every built
+SG13G2 cell, and as ``python -m nagphasecells check-lu-b --kit sg13g2`` and
+``python -m nagphasecells check-wide-metal --kit sg13g2``, which exit
+non-zero and name the cell when a rule fails. The rules are given in the
+following table, with the figure each script found on the built weight DAC
+of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Rule
+     - What the script requires
+     - Weight DAC
+   * - LU.b (section 7.2)
+     - Every point of N+ Activ outside NWell lies within 20 um, on a true
+       circle, of a substrate tie (Activ under pSD, outside NWell, with a
+       Cont)
+     - Farthest point 5.293 um from a tie
+   * - M1.e, M1.f, Mn.e, Mn.f, TM2.bR (sections 5.16, 5.17, 5.25)
+     - Beside a line wider than the rule's width, over a parallel run
+       longer than its run, the space is at least the rule's space; every
+       entry of the kit table's ``[[wide_metal]]`` list is held
+     - Closest case 0.400 um on Metal3 against 0.24 um (M3.e); no other
+       wide line has a neighbour within twice its rule's space
+
+Their tests place each distance one grid step inside and exactly at the
+limit, take two faults of unequal margin in both orders, and feed a missing
+and a garbled GDS, which must fail. The LU.b script's distance and one
+measured wide-metal space are compared with a hand calculation in the tests.
+
+The scripts judge more strictly than the kit's deck in two places. The
+deck flags an N+ area only when no part of it touches the grown ties,
+while the script flags any part beyond the reach. On Metal1 the deck's
+installed version passes two lines wider than 0.3 um at 0.2 um, which the
+script reports. A cell that draws nSD:block, PWell:block, DigiSub or an
+inductor mark, which move the well, the implant or the TM2.bR region, is
+refused by the scripts as a check that cannot run.

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # __main__.py
-# Command line: build a kit, check its rings
+# Command line: build a kit, run the own layout rules
 # ----------------------------------------------------------------------
 
 import argparse
@@ -23,7 +23,7 @@ def build(kit_name, out_folder):
     netlist_folder.mkdir(parents=True, exist_ok=True)
 
     built = []
-    for cell, block in blocks.cells():
+    for cell, block in blocks.cells(sizes):
         drawing, top = block.layout_view(kit, sizes, cell)
         drawing.write(gds_folder / f"{cell}.gds", top)
         (netlist_folder / f"{cell}.spice").write_text(block.schematic_view(kit, sizes, cell))
@@ -41,11 +41,22 @@ def main(argv=None):
     rings_command.add_argument("--kit", required=True)
     rings_command.add_argument("--gds", default=None, help="folder of built GDS (default build/KIT/gds)")
     rings_command.add_argument("--rings", default=None, help="expected-ring list (default rings/KIT.toml)")
+    for name, text in (("check-lu-b", "substrate-tie reach of every N+ area outside a well"),
+                       ("check-wide-metal", "space beside wide metal lines")):
+        rule_command = commands.add_parser(name, help=text)
+        rule_command.add_argument("--kit", required=True)
+        rule_command.add_argument("--gds", default=None, help="folder of built GDS (default build/KIT/gds)")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check-rings":
         from .checks import rings
         return rings.command(arguments.kit, arguments.gds, arguments.rings)
+    if arguments.command == "check-lu-b":
+        from .checks import lu_b
+        return lu_b.command(arguments.kit, arguments.gds)
+    if arguments.command == "check-wide-metal":
+        from .checks import wide_metal
+        return wide_metal.command(arguments.kit, arguments.gds)
 
     out_folder = Path(arguments.out or f"build/{arguments.kit}")
     try:

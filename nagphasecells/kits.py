@@ -17,9 +17,9 @@ class KitError(Exception):
 
 @dataclass(frozen=True)
 class Kind:
-    """A MOS or tap kind: its implant layer, and its well with the enclosure rule (nm)."""
+    """A MOS or tap kind: its implant layer ("" where the kit needs none), and its well with the enclosure rule (nm)."""
     name: str
-    implant: str
+    implant: str = ""
     well: str = None
     well_enclosure: int = 0
 
@@ -76,6 +76,12 @@ class Kit:
     # ------------------------------------------------------------------
     # Public lookups
     # ------------------------------------------------------------------
+    def has_rule(self, key):
+        return key in self.table.get("rules", {})
+
+    def has_layer(self, key):
+        return key in self.table.get("layers", {})
+
     def rule_um(self, key):
         return float(self._rule_entry(key)["value"])
 
@@ -115,10 +121,11 @@ class Kit:
         entry = kinds.get(name)
         if not isinstance(entry, dict):
             raise KitError(f"kit '{self.name}': kind '{name}' is missing from [{section}] in {self.path.name}")
-        implant = entry.get("implant")
+        implant = entry.get("implant", "")
         if not isinstance(implant, str):
-            raise KitError(f"kit '{self.name}': [{section}.{name}] needs an implant layer")
-        self.layer(implant)
+            raise KitError(f"kit '{self.name}': [{section}.{name}] implant must be a layer name, or \"\" for none")
+        if implant:
+            self.layer(implant)
         well = entry.get("well")
         if well is None:
             return Kind(name=name, implant=implant)

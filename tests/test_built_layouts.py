@@ -11,8 +11,12 @@ import pytest
 from nagphasecells import blocks
 from nagphasecells.blocks import cross_quad_pair, weight_dac
 from nagphasecells.checks import centroid, wiring
+from nagphasecells.kits import load_kit
+from nagphasecells.sizes import load_sizes
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
+KITS = ["sky130", "sg13g2"]
+BUILT_CELLS = [(kit_name, cell, block) for kit_name in KITS for cell, block in blocks.cells(load_sizes(kit_name))]
 
 
 def built(kit_name, cell_name):
@@ -24,23 +28,26 @@ def built(kit_name, cell_name):
     return path, layout, layout.cell(cell_name)
 
 
-def test_built_weight_dac_is_common_centroid(sky130):
-    path, _, _ = built("sky130", weight_dac.CELL)
-    result = centroid.check_gds(path, weight_dac.CELL, sky130)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_built_weight_dac_is_common_centroid(kit_name):
+    path, _, _ = built(kit_name, weight_dac.CELL)
+    result = centroid.check_gds(path, weight_dac.CELL, load_kit(kit_name))
     assert result.ok, centroid.report(result)
 
 
-def test_built_weight_dac_is_wired_as_grouped(sky130):
-    _, layout, cell = built("sky130", weight_dac.CELL)
-    faults = wiring.check(layout, cell, sky130, weight_dac.GROUP_NETS,
+@pytest.mark.parametrize("kit_name", KITS)
+def test_built_weight_dac_is_wired_as_grouped(kit_name):
+    _, layout, cell = built(kit_name, weight_dac.CELL)
+    faults = wiring.check(layout, cell, load_kit(kit_name), weight_dac.GROUP_NETS,
                           {weight_dac.GATE_NET, weight_dac.SOURCE_NET}, {weight_dac.SOURCE_NET})
     assert faults == []
 
 
-@pytest.mark.parametrize("name, block", blocks.cells(), ids=[name for name, _ in blocks.cells()])
-def test_built_cell_is_the_current_drawing(sky130, sky130_sizes, name, block):
-    _, layout, cell = built("sky130", name)
-    drawing, top = block.layout_view(sky130, sky130_sizes, name)
+@pytest.mark.parametrize("kit_name, name, block", BUILT_CELLS,
+                         ids=[f"{kit_name}-{name}" for kit_name, name, _ in BUILT_CELLS])
+def test_built_cell_is_the_current_drawing(kit_name, name, block):
+    _, layout, cell = built(kit_name, name)
+    drawing, top = block.layout_view(load_kit(kit_name), load_sizes(kit_name), name)
     for index in drawing.layout.layer_indexes():
         info = drawing.layout.get_info(index)
         fresh = db.Region(top.begin_shapes_rec(index))
@@ -52,12 +59,13 @@ def test_built_cell_is_the_current_drawing(sky130, sky130_sizes, name, block):
         assert (fresh ^ stored).is_empty(), f"layer {info} differs: rebuild with 'make build'"
 
 
-@pytest.mark.parametrize("name, block", blocks.cells(), ids=[name for name, _ in blocks.cells()])
-def test_built_schematic_is_the_current_one(sky130, sky130_sizes, name, block):
-    path = BUILD / "sky130" / "netlist" / f"{name}.spice"
+@pytest.mark.parametrize("kit_name, name, block", BUILT_CELLS,
+                         ids=[f"{kit_name}-{name}" for kit_name, name, _ in BUILT_CELLS])
+def test_built_schematic_is_the_current_one(kit_name, name, block):
+    path = BUILD / kit_name / "netlist" / f"{name}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run 'make build' first")
-    assert path.read_text() == block.schematic_view(sky130, sky130_sizes, name)
+    assert path.read_text() == block.schematic_view(load_kit(kit_name), load_sizes(kit_name), name)
 
 
 def test_built_pairs_are_common_centroid(sky130):

@@ -121,8 +121,8 @@ def test_swapped_gate_is_found(sky130, sky130_sizes):
 @pytest.mark.parametrize("cell", cross_quad_pair.CELLS)
 def test_both_halves_of_a_device_have_equal_straps(pairs, cell):
     drawing, grid = pairs[cell]
-    met1 = flat_region(drawing, grid.cell, "met1")
-    met2 = flat_region(drawing, grid.cell, "met2")
+    met1 = flat_region(drawing, grid.cell, "metal1")
+    met2 = flat_region(drawing, grid.cell, "metal2")
     for key in ("A", "B"):
         lengths = {}
         for device in grid.devices:
@@ -175,7 +175,7 @@ def test_ports_are_labelled_on_metal(pairs, cell):
     drawing, grid = pairs[cell]
     assert set(grid.ports) == set(cross_quad_pair.FLAVOURS[cell].ports)
     labels = set()
-    for key in ("met1_label", "met3_label"):
+    for key in ("metal1_label", "metal3_label"):
         shapes = grid.cell.shapes(drawing.layer(key))
         labels |= {shape.text.string for shape in shapes.each() if shape.is_text()}
     assert labels == set(cross_quad_pair.FLAVOURS[cell].ports)

@@ -14,8 +14,8 @@ CASES = Path(__file__).parent / "cases" / "kits"
 
 
 def test_rules_are_nm_and_cited(sky130):
-    assert sky130.rule("licon_size") == 170
-    assert sky130.rule("licon_gate_space") == 55
+    assert sky130.rule("contact_size") == 170
+    assert sky130.rule("contact_gate_space") == 55
     assert sky130.grid_nm == 5
     for key in sky130.table["rules"]:
         assert sky130.cite(key).startswith("SKY130 design rules")
@@ -28,13 +28,13 @@ def test_unknown_kit_is_a_clear_error():
 
 def test_missing_rule_key_is_a_clear_error(tmp_path):
     lines = (KIT_FOLDER / "sky130.toml").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("licon_space ")]
+    kept = [line for line in lines if not line.startswith("contact_space ")]
     assert len(kept) == len(lines) - 1
     (tmp_path / "sky130.toml").write_text("\n".join(kept) + "\n")
     kit = load_kit("sky130", folder=tmp_path)
-    assert kit.rule("licon_size") == 170
-    with pytest.raises(KitError, match="rule 'licon_space' is missing"):
-        kit.rule("licon_space")
+    assert kit.rule("contact_size") == 170
+    with pytest.raises(KitError, match="rule 'contact_space' is missing"):
+        kit.rule("contact_space")
 
 
 def test_unknown_rule_and_layer_keys(sky130):
@@ -69,7 +69,7 @@ def test_mos_and_tap_kinds_come_from_the_table(sky130):
     assert (pmos.implant, pmos.well, pmos.well_enclosure) == ("psdm", "nwell", 180)
     assert sky130.mos_kind("nmos").well is None
     assert sky130.tap_kind("well").implant == "nsdm"
-    assert sky130.tap_metal() == "met1"
+    assert sky130.tap_metal() == "metal1"
     with pytest.raises(KitError, match="kind 'nokit_fet' is missing from \\[mos\\]"):
         sky130.mos_kind("nokit_fet")
 

@@ -15,8 +15,7 @@ from nagphasecells.checks import CheckError, rings
 from nagphasecells.kits import KIT_FOLDER, load_kit
 
 CASES = Path(__file__).parent / "cases" / "rings"
-BUILD = Path(__file__).resolve().parent.parent / "build" / "sky130" / "gds"
-LIST  = Path(__file__).resolve().parent.parent / "rings" / "sky130.toml"
+ROOT  = Path(__file__).resolve().parent.parent
 
 WIDTH     = 410
 ENCLOSURE = 120
@@ -65,7 +64,7 @@ def cut_row(side, gap=None):
     return boxes
 
 
-def draw_ring(shapes, implant, inner, right_gap=None, metals=("li", "met1"), cuts=("licon", "mcon")):
+def draw_ring(shapes, implant, inner, right_gap=None, metals=("local", "metal1"), cuts=("contact", "local_via")):
     left, bottom, right, top = inner
     sides = [
         db.Box(left - WIDTH, bottom - WIDTH, right + WIDTH, bottom),
@@ -161,20 +160,20 @@ def test_one_grid_step_gap_in_tap_fails(sky130):
 
 def test_one_grid_step_gap_in_met1_fails(sky130):
     shapes = substrate_guarded(sky130)
-    shapes["met1"] -= db.Region(db.Box(2990, 0, 3420, sky130.grid_nm))
+    shapes["metal1"] -= db.Region(db.Box(2990, 0, 3420, sky130.grid_nm))
     assert faults_of(sky130, shapes) == [
-        f"{CELL}: substrate ring: met1 not one closed loop over the ring (2 of 2 gates outside)"]
+        f"{CELL}: substrate ring: metal1 not one closed loop over the ring (2 of 2 gates outside)"]
 
 
 def test_side_without_cuts_fails(sky130):
     shapes = substrate_guarded(sky130)
     side = db.Region(db.Box(3000, -3000, 3410, 3000))
-    shapes["licon"] -= side
-    shapes["mcon"] -= side
+    shapes["contact"] -= side
+    shapes["local_via"] -= side
     faults = faults_of(sky130, shapes)
     assert len(faults) == 2
-    assert faults[0].startswith(f"{CELL}: substrate ring: tap farther than 1.000 um from a licon in 1 place")
-    assert faults[1].startswith(f"{CELL}: substrate ring: tap farther than 1.000 um from a mcon in 1 place")
+    assert faults[0].startswith(f"{CELL}: substrate ring: tap farther than 1.000 um from a contact in 1 place")
+    assert faults[1].startswith(f"{CELL}: substrate ring: tap farther than 1.000 um from a local_via in 1 place")
 
 
 @pytest.mark.parametrize("half_gap, passes", [(990, True), (995, False)])
@@ -188,8 +187,8 @@ def test_cut_gap_at_the_reach(sky130, half_gap, passes):
         assert faults == []
     else:
         assert [fault.split(" in ")[0] for fault in faults] == [
-            f"{CELL}: substrate ring: tap farther than 1.000 um from a licon",
-            f"{CELL}: substrate ring: tap farther than 1.000 um from a mcon"]
+            f"{CELL}: substrate ring: tap farther than 1.000 um from a contact",
+            f"{CELL}: substrate ring: tap farther than 1.000 um from a local_via"]
 
 
 def test_device_outside_ring_fails(sky130):
@@ -224,11 +223,11 @@ def test_listed_well_ring_without_well_fails(sky130):
 
 def test_chain_follows_the_kit_tap_metal(sky130, tmp_path):
     text = (KIT_FOLDER / "sky130.toml").read_text()
-    li_kit = re.sub(r'^tap_metal\s*=.*$', 'tap_metal = "li"', text, flags=re.MULTILINE)
+    li_kit = re.sub(r'^tap_metal\s*=.*$', 'tap_metal = "local"', text, flags=re.MULTILINE)
     assert li_kit != text
     (tmp_path / "sky130.toml").write_text(li_kit)
     kit = load_kit("sky130", folder=tmp_path)
-    shapes = substrate_guarded(kit, metals=("li",), cuts=("licon",))
+    shapes = substrate_guarded(kit, metals=("local",), cuts=("contact",))
     assert faults_of(kit, shapes) == []
     assert faults_of(sky130, shapes) != []
 
@@ -337,5 +336,9 @@ def test_command_fails_when_check_cannot_run(tmp_path, capsys):
 # ----------------------------------------------------------------------
 # Built cells
 # ----------------------------------------------------------------------
-def test_built_cells_have_their_rings():
-    assert rings.check_kit("sky130", BUILD, LIST) == []
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_built_cells_have_their_rings(kit_name):
+    folder = ROOT / "build" / kit_name / "gds"
+    if not folder.is_dir():
+        pytest.fail(f"{folder} is missing: run 'make build' first")
+    assert rings.check_kit(kit_name, folder, ROOT / "rings" / f"{kit_name}.toml") == []

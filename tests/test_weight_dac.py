@@ -56,18 +56,18 @@ def test_every_shape_on_the_5nm_grid(dac):
 def test_off_grid_box_is_refused(sky130):
     drawing = Drawing(sky130)
     with pytest.raises(DrawingError, match="off the 5 nm grid"):
-        drawing.box(drawing.cell("probe"), "met1", 0, 0, 142, 140)
+        drawing.box(drawing.cell("probe"), "metal1", 0, 0, 142, 140)
 
 
 def test_cut_array_refuses_a_region_with_no_cut(sky130):
     drawing = Drawing(sky130)
-    with pytest.raises(DrawingError, match="no licon cut fits"):
-        cut_array(drawing, drawing.cell("probe"), "licon", (0, 0, 280, 280), 170, 170, 60, 60)
+    with pytest.raises(DrawingError, match="no contact cut fits"):
+        cut_array(drawing, drawing.cell("probe"), "contact", (0, 0, 280, 280), 170, 170, 60, 60)
 
 
 def test_cut_array_keeps_the_rule_spacing(sky130):
     drawing = Drawing(sky130)
-    cuts = cut_array(drawing, drawing.cell("probe"), "licon", (0, 0, 2000, 290), 170, 170, 60, 60)
+    cuts = cut_array(drawing, drawing.cell("probe"), "contact", (0, 0, 2000, 290), 170, 170, 60, 60)
     lefts = sorted(cut[0] for cut in cuts)
     assert len(cuts) == 6
     assert {b - a for a, b in zip(lefts, lefts[1:])} == {340}
@@ -141,7 +141,7 @@ def test_half_width_unit_is_drawn_in_its_slot(half_width_dac, sky130_sizes):
 
 
 def test_half_width_unit_keeps_the_wiring(dac, half_width_dac):
-    for key in ("met2", "via1", "via2", "met3", "tap", "psdm"):
+    for key in ("metal2", "via1", "via2", "metal3", "tap", "psdm"):
         full = flat_region(dac[0], dac[1].cell, key)
         half = flat_region(half_width_dac[0], half_width_dac[1].cell, key)
         assert (full ^ half).is_empty(), f"{key} differs with a half-width unit"
@@ -151,9 +151,9 @@ def test_half_width_unit_straps_reach_track_and_rail(half_width_dac):
     drawing, array = half_width_dac
     unit = next(d for d in array.devices if d.group == "b0")
     x0, y0 = unit.origin
-    met1 = flat_region(drawing, array.cell, "met1").merged()
+    met1 = flat_region(drawing, array.cell, "metal1").merged()
     via1 = flat_region(drawing, array.cell, "via1")
-    mcon = flat_region(drawing, array.cell, "mcon")
+    mcon = flat_region(drawing, array.cell, "local_via")
     tap = flat_region(drawing, array.cell, "tap")
     gate = unit.gates[0]
 
@@ -184,7 +184,7 @@ def test_short_gates_share_one_pad_left_of_the_source(sky130):
     pads = mos.terminals["G"]
     source = mos.terminals["S"][0]
     assert len(pads) == 1
-    assert pads[0][2] + sky130.rule("met1_space") == source[0]
+    assert pads[0][2] + sky130.rule("metal1_space") == source[0]
     assert mos.left <= pads[0][0] < 0
     assert pads[0][1] > max(strap[3] for strap in mos.terminals["S"] + mos.terminals["D"])
 
@@ -207,3 +207,28 @@ def test_mos_fingers_alternate_source_and_drain(sky130):
     mos = draw_mos(Drawing(sky130), "nmos", 2000, 1000, fingers=4)
     assert len(mos.terminals["S"]) == 3 and len(mos.terminals["D"]) == 2 and len(mos.terminals["G"]) == 4
     assert [right - left for left, _, right, _ in mos.gates] == [1000] * 4
+
+
+def test_sg13g2_units_are_drawn_in_their_fingers():
+    from nagphasecells.kits import load_kit
+    from nagphasecells.sizes import load_sizes
+    kit, sizes = load_kit("sg13g2"), load_sizes("sg13g2")
+    drawing, array = weight_dac.draw(kit, sizes)
+    unit = sizes["weight_dac"]["unit_width_um"]["b0"][0]
+    fingers = sizes["weight_dac"]["unit_fingers"]
+    gates = db.Region(array.cell.begin_shapes_rec(drawing.layer("diff"))) & \
+        db.Region(array.cell.begin_shapes_rec(drawing.layer("poly")))
+    assert gates.count() == fingers * len(array.devices)
+    device = array.devices[0]
+    assert len(device.gates) == fingers
+    assert sum(box[3] - box[1] for box in device.gates) == round(unit * 1000)
+    text = weight_dac.schematic(kit, sizes)
+    assert f"w={unit:.3f}u" in text and f"ng={fingers}" in text
+    assert drawing.layout.find_layer(*kit.layer("psd")) is not None
+
+
+def test_unit_fingers_must_be_whole(sky130_sizes):
+    sizes = copy.deepcopy(sky130_sizes)
+    sizes["weight_dac"]["unit_fingers"] = 1.5
+    with pytest.raises(SizeError, match="unit_fingers"):
+        weight_dac.design(sizes)

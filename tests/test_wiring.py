@@ -60,13 +60,13 @@ def test_layout_without_cut_layer_fails(sky130):
     cell = layout.create_cell("bare")
     cell.shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 1000, 1000))
     cell.shapes(layout.layer(66, 20)).insert(db.Box(400, -200, 600, 1200))
-    with pytest.raises(CheckError, match="no licon layer"):
+    with pytest.raises(CheckError, match="no contact layer"):
         wiring.check(layout, cell, sky130, weight_dac.GROUP_NETS, COMMON, DUMMY)
 
 
 def test_garbled_connection_table_fails(tmp_path):
     text = (KIT_FOLDER / "sky130.toml").read_text()
-    garbled = text.replace('via1  = [["met1"], ["met2"]]', 'via1  = ["met1", "met2"]')
+    garbled = text.replace('via1       = [["metal1"], ["metal2"]]', 'via1       = ["metal1", "metal2"]')
     assert garbled != text
     (tmp_path / "sky130.toml").write_text(garbled)
     with pytest.raises(KitError, match="connection 'via1' must be"):

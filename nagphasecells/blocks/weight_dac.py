@@ -45,6 +45,7 @@ class WeightDacDesign:
     dummy_width: int
     bias_current_ua: float
     placement: list
+    fingers: int = 1
 
 
 def design(sizes, placement=PLACEMENT):
@@ -64,10 +65,13 @@ def design(sizes, placement=PLACEMENT):
     bias = table.get("bias_current_ua")
     if isinstance(bias, bool) or not isinstance(bias, (int, float)) or bias <= 0:
         raise SizeError("weight_dac.bias_current_ua must be a positive number")
+    fingers = table.get("unit_fingers", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise SizeError("weight_dac.unit_fingers must be a whole number of at least 1")
     return WeightDacDesign(groups=groups,
                            length=length_nm(table.get("length_um"), "weight_dac.length_um"),
                            dummy_width=length_nm(table.get("dummy_width_um"), "weight_dac.dummy_width_um"),
-                           bias_current_ua=float(bias), placement=list(placement))
+                           bias_current_ua=float(bias), placement=list(placement), fingers=fingers)
 
 
 def slot_count(placement):
@@ -80,7 +84,7 @@ def draw(kit, sizes, placement=PLACEMENT):
     dac = design(sizes, placement)
     drawing = Drawing(kit)
     array = draw_mirror_array(drawing, CELL, dac.placement, dac.groups, dac.length, dac.dummy_width,
-                              gate_net=GATE_NET, source_net=SOURCE_NET)
+                              gate_net=GATE_NET, source_net=SOURCE_NET, fingers=dac.fingers)
     return drawing, array
 
 
@@ -91,11 +95,13 @@ def schematic_devices(sizes, placement=PLACEMENT):
     for key, group in dac.groups.items():
         for index, width in enumerate(group.widths):
             devices.append({"name": f"M{key}_{index}", "drain": group.net, "gate": GATE_NET,
-                            "source": SOURCE_NET, "w_um": width / 1000.0, "l_um": dac.length / 1000.0})
+                            "source": SOURCE_NET, "w_um": width / 1000.0, "l_um": dac.length / 1000.0,
+                            "fingers": dac.fingers})
     units = sum(len(group.widths) for group in dac.groups.values())
     for index in range(slot_count(dac.placement) - units):
         devices.append({"name": f"Mdummy_{index}", "drain": SOURCE_NET, "gate": SOURCE_NET,
-                        "source": SOURCE_NET, "w_um": dac.dummy_width / 1000.0, "l_um": dac.length / 1000.0})
+                        "source": SOURCE_NET, "w_um": dac.dummy_width / 1000.0, "l_um": dac.length / 1000.0,
+                        "fingers": dac.fingers})
     return devices
 
 

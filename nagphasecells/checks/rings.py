@@ -185,12 +185,21 @@ def check_cell(layout, cell, kit, kinds, reach_nm):
         ring_kinds = [kit.tap_kind(kind) for kind in kinds]
         wells = {kit.tap_kind(name).well for name in kit.table.get("taps", {})} - {None}
         gates = (layers("diff") & layers("poly")).merged()
+
+        # a kind with no implant layer is the tap that no other kind's implant covers
+        def other_implants(kind):
+            names = {kit.tap_kind(name).implant for name in kit.table.get("taps", {})}
+            names |= {kit.mos_kind(name).implant for name in kit.table.get("mos", {})}
+            covered = db.Region()
+            for name in sorted(names - {"", kind.implant}):
+                covered += layers(name)
+            return covered
         tap = layers("tap")
 
         faults = []
         for kind in ring_kinds:
             label = f"{cell.name}: {kind.name} ring"
-            kind_tap = tap & layers(kind.implant)
+            kind_tap = tap & layers(kind.implant) if kind.implant else tap - other_implants(kind)
 
             # substrate kind
             if kind.well is None:
@@ -216,6 +225,16 @@ def check_cell(layout, cell, kit, kinds, reach_nm):
 # ----------------------------------------------------------------------
 # Built cells of a kit
 # ----------------------------------------------------------------------
+def refuse_layers(layout, cell, kit, keys, rule):
+    """A rule script that cannot judge a layer fails on a cell that draws it."""
+    for key in keys:
+        if not kit.has_layer(key):
+            continue
+        index = layout.find_layer(*kit.layer(key))
+        if index is not None and not db.Region(cell.begin_shapes_rec(index)).is_empty():
+            raise CheckError(f"{cell.name}: draws {key}, which the own {rule} script does not judge")
+
+
 def read_cell(path, name):
     path = Path(path)
     with open(path, "rb") as handle:

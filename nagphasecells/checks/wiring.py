@@ -45,8 +45,13 @@ def instance_nets(layout, cell, kit):
     extractor.register(source_drain, "source_drain")
     extractor.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), {"SD": source_drain, "G": gate, "P": poly})
 
+    # A kit may draw tap on the diffusion layer, so tap never runs under a gate either
     def conductor(key):
-        return source_drain if key == "diff" else region(key)
+        if key == "diff":
+            return source_drain
+        if key == "tap":
+            return region("tap") - poly
+        return region(key)
 
     for cut, below, above in kit.connections():
         cut_region = region(cut)
@@ -56,7 +61,7 @@ def instance_nets(layout, cell, kit):
             extractor.connect(cut_region, conductor(key))
 
     labelled = 0
-    for key in ("li", "met1", "met2", "met3"):
+    for key in ("local", "metal1", "metal2", "metal3"):
         label_key = f"{key}_label"
         if label_key not in kit.table.get("layers", {}):
             continue

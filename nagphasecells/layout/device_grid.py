@@ -5,7 +5,8 @@
 
 from dataclasses import dataclass, field
 
-from .drawing import DrawingError, cut_array
+from .contacts import contacted_tap
+from .drawing import DrawingError
 from .mos import default_gate_row, draw_mos
 
 DUMMY = "."
@@ -55,6 +56,7 @@ class GridSpec:
     track_order: list
     dummy_columns: int = 1
     dummy_rows: int = 1
+    fingers: int = 1
 
 
 @dataclass
@@ -125,14 +127,17 @@ def draw_device_grid(drawing, name, spec):
 
     device_cells = {}
 
+    # widths are whole devices, drawn in equal fingers
     def device(width):
         if width not in device_cells:
-            device_cells[width] = draw_mos(drawing, spec.kind, width, spec.length, 1, gate_row_y=gate_row)
+            device_cells[width] = draw_mos(drawing, spec.kind, width // spec.fingers, spec.length, spec.fingers,
+                                           gate_row_y=gate_row)
         return device_cells[width]
 
-    tallest = max([spec.dummy_width] + [w for group in spec.groups.values() for w in group.widths])
+    widest = max([spec.dummy_width] + [w for group in spec.groups.values() for w in group.widths])
+    tallest = widest // spec.fingers
     gate_row = default_gate_row(drawing.kit, tallest)
-    reference = device(tallest)
+    reference = device(widest)
     frame = _frame(drawing.kit, grid, spec, reference, tallest)
 
     cell = drawing.cell(name)
@@ -147,10 +152,10 @@ def label_ring(drawing, cell, ring, net, ports):
     """A met1 pin for the ring's net at the foot of its left side."""
     side = ring.sides["left"]
     pin = (side[0], side[1], side[2], side[1] + PIN_SIZE)
-    drawing.box(cell, "met1_pin", *pin)
-    drawing.label(cell, "met1_label", net, drawing.kit.snap_down((pin[0] + pin[2]) // 2),
+    drawing.box(cell, "metal1_pin", *pin)
+    drawing.label(cell, "metal1_label", net, drawing.kit.snap_down((pin[0] + pin[2]) // 2),
                   drawing.kit.snap_down((pin[1] + pin[3]) // 2))
-    ports[net] = ("met1", pin)
+    ports[net] = ("metal1", pin)
 
 
 # ----------------------------------------------------------------------
@@ -167,9 +172,11 @@ def _check_groups(kit, grid, spec):
     for key, group in spec.groups.items():
         if counts.get(key, 0) != len(group.widths):
             raise GridError(f"group '{key}' has {len(group.widths)} widths for {counts.get(key, 0)} slots")
-        for width in group.widths:
-            if not kit.on_grid(width) or width < kit.rule("diff_width"):
-                raise GridError(f"group '{key}' width {width} nm is off the grid or under the minimum")
+        for width in group.widths + [spec.dummy_width]:
+            finger = width // spec.fingers
+            if width % spec.fingers or not kit.on_grid(finger) or finger < kit.rule("diff_width"):
+                raise GridError(f"group '{key}' width {width} nm does not split into {spec.fingers} fingers "
+                                f"on the grid and over the minimum")
         if set(group.nets) != {"S", "D", "G"}:
             raise GridError(f"group '{key}' needs a net on each of S, D and G")
         if group.nets["G"] == spec.rail_net:
@@ -216,30 +223,28 @@ def _draw_rows(drawing, cell, frame, spec):
     kit = drawing.kit
     rule = kit.rule
     tap = kit.tap_kind(spec.rail_tap)
-    implant_layer = kit.mos_kind(spec.kind).implant
+    device_implant = kit.mos_kind(spec.kind).implant
     implant = rule("implant_diff_enclosure")
-    tap_height = rule("licon_size") + 2 * rule("tap_licon_enclosure_one")
-    enclosure = rule("tap_licon_enclosure_one")
+    tap_height = rule("contact_size") + 2 * rule("tap_contact_enclosure_one")
     inner = frame.inner
 
     track_y = {}
     for row_index in range(len(frame.grid)):
         y0 = row_index * frame.row_pitch
-        drawing.box(cell, "met1", inner[0], y0, inner[2], y0 + RAIL_HEIGHT)
+        drawing.box(cell, "metal1", inner[0], y0, inner[2], y0 + RAIL_HEIGHT)
 
         # The rail's tap stops a tap space short of the ring, so that the
-        # ring stays one loop around every device; met1 joins them.
+        # ring stays one loop around every device; metal1 joins them.
         tap_bottom = kit.snap_down(y0 + (RAIL_HEIGHT - tap_height) // 2)
         gap = rule("diff_space")
         tap_box = (inner[0] + gap, tap_bottom, inner[2] - gap, tap_bottom + tap_height)
-        drawing.box(cell, "tap", *tap_box)
-        drawing.box(cell, "li", *tap_box)
-        drawing.box(cell, tap.implant, inner[0], tap_box[1] - implant, inner[2], tap_box[3] + implant)
-        cut_array(drawing, cell, "licon", tap_box, rule("licon_size"), rule("licon_space"), enclosure, enclosure)
-        cut_array(drawing, cell, "mcon", tap_box, rule("mcon_size"), rule("mcon_space"), enclosure, enclosure)
+        contacted_tap(drawing, cell, tap_box)
+        if tap.implant:
+            drawing.box(cell, tap.implant, inner[0], tap_box[1] - implant, inner[2], tap_box[3] + implant)
 
-        drawing.box(cell, implant_layer, -implant, y0 + frame.diff_bottom - implant,
-                    frame.array_right + implant, y0 + frame.diff_bottom + frame.tallest + implant)
+        if device_implant:
+            drawing.box(cell, device_implant, -implant, y0 + frame.diff_bottom - implant,
+                        frame.array_right + implant, y0 + frame.diff_bottom + frame.tallest + implant)
 
         for net_index, net in enumerate(frame.row_nets[row_index]):
             track_y[(row_index, net)] = y0 + frame.channel_bottom + net_index * TRACK_PITCH + TRACK_WIDTH // 2
@@ -252,7 +257,7 @@ def _draw_rows(drawing, cell, frame, spec):
 def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
     kit = drawing.kit
     rule = kit.rule
-    met1_enclosure = rule("met1_via1_enclosure_one")
+    met1_enclosure = rule("metal1_via1_enclosure_one")
     via1 = rule("via1_size")
     strap_half = (reference.terminals["S"][0][2] - reference.terminals["S"][0][0]) // 2
 
@@ -273,29 +278,26 @@ def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
             serial[group_name] = serial.get(group_name, 0) + 1
             instance.set_property(GROUP_PROPERTY, group_name)
 
-            source = mos.terminals["S"][0]
-            drain = mos.terminals["D"][0]
-            pad = mos.terminals["G"][0]
+            sources = mos.terminals["S"]
+            drains = mos.terminals["D"]
+            pads = mos.terminals["G"]
             if key == DUMMY:
                 net = spec.rail_net
-                # a pad left of the source joins across it, so the source strap rises to the pad as well
-                source_top = pad[3] if pad[0] < source[0] else source[3]
-                drawing.box(cell, "met1", x0 + source[0], rail_middle, x0 + source[2], y_device + source_top)
-                drawing.box(cell, "met1", x0 + drain[0], rail_middle, x0 + drain[2], y_device + pad[3])
-                drawing.box(cell, "met1", x0 + min(pad[0], drain[0]), y_device + pad[1],
-                            x0 + max(pad[2], drain[2]), y_device + pad[3])
+                _tie_dummy(drawing, cell, x0, y_device, rail_middle, sources, drains, pads)
             else:
                 nets = spec.groups[key].nets
                 net = nets["D"]
-                for terminal, net_name in ((source, nets["S"]), (drain, nets["D"]), (pad, nets["G"])):
+                terminals = [(box, nets["S"]) for box in sources] + [(box, nets["D"]) for box in drains]
+                terminals.append((pads[0], nets["G"]))
+                for terminal, net_name in terminals:
                     if net_name == spec.rail_net:
-                        drawing.box(cell, "met1", x0 + terminal[0], rail_middle, x0 + terminal[2],
+                        drawing.box(cell, "metal1", x0 + terminal[0], rail_middle, x0 + terminal[2],
                                     y_device + terminal[3])
                         continue
                     centre = x0 + (terminal[0] + terminal[2]) // 2
                     y_track = track_y[(row_index, net_name)]
                     top = y_track + via1 // 2 + met1_enclosure
-                    drawing.box(cell, "met1", centre - strap_half, y_device + terminal[1], centre + strap_half, top)
+                    drawing.box(cell, "metal1", centre - strap_half, y_device + terminal[1], centre + strap_half, top)
                     drawing.box(cell, "via1", centre - via1 // 2, y_track - via1 // 2, centre + via1 // 2,
                                 y_track + via1 // 2)
 
@@ -306,6 +308,23 @@ def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
     return devices
 
 
+def _tie_dummy(drawing, cell, x0, y_device, rail_middle, sources, drains, pads):
+    """Every terminal of a dummy to the rail below it."""
+    pad_bottom = min(pad[1] for pad in pads)
+    pad_top = max(pad[3] for pad in pads)
+
+    # a pad left of the source joins across it, so the source strap rises to the pad as well
+    side_pad = pads[0][0] < sources[0][0]
+    for source in sources:
+        top = pad_top if side_pad else source[3]
+        drawing.box(cell, "metal1", x0 + source[0], rail_middle, x0 + source[2], y_device + top)
+    for drain in drains:
+        drawing.box(cell, "metal1", x0 + drain[0], rail_middle, x0 + drain[2], y_device + pad_top)
+    left = min([pad[0] for pad in pads] + [drain[0] for drain in drains])
+    right = max([pad[2] for pad in pads] + [drain[2] for drain in drains])
+    drawing.box(cell, "metal1", x0 + left, y_device + pad_bottom, x0 + right, y_device + pad_top)
+
+
 # ----------------------------------------------------------------------
 # Tracks and bus
 # ----------------------------------------------------------------------
@@ -313,13 +332,13 @@ def _draw_tracks_and_bus(drawing, cell, frame, spec, track_y):
     kit = drawing.kit
     rule = kit.rule
     via2 = rule("via2_size")
-    met2_end = rule("met2_via2_enclosure_one")
-    met3_end = rule("met3_via2_enclosure")
+    met2_end = rule("metal2_via2_enclosure_one")
+    met3_end = rule("metal3_via2_enclosure")
     bus_span = {}
     for (row_index, net), y_track in track_y.items():
         centre = frame.bus_x[net] + BUS_WIDTH // 2
         right = kit.snap_up(centre + via2 // 2 + met2_end)
-        drawing.box(cell, "met2", 0, y_track - TRACK_WIDTH // 2, right, y_track + TRACK_WIDTH // 2)
+        drawing.box(cell, "metal2", 0, y_track - TRACK_WIDTH // 2, right, y_track + TRACK_WIDTH // 2)
         drawing.box(cell, "via2", centre - via2 // 2, y_track - via2 // 2, centre + via2 // 2, y_track + via2 // 2)
         low, high = bus_span.get(net, (y_track, y_track))
         bus_span[net] = (min(low, y_track), max(high, y_track))
@@ -332,9 +351,9 @@ def _draw_tracks_and_bus(drawing, cell, frame, spec, track_y):
         low, _ = bus_span[net]
         left = frame.bus_x[net]
         bottom = kit.snap_down(low - via2 // 2 - met3_end)
-        drawing.box(cell, "met3", left, bottom, left + BUS_WIDTH, pin_top)
+        drawing.box(cell, "metal3", left, bottom, left + BUS_WIDTH, pin_top)
         pin = (left, pin_top - PIN_SIZE, left + BUS_WIDTH, pin_top)
-        drawing.box(cell, "met3_pin", *pin)
-        drawing.label(cell, "met3_label", net, left + BUS_WIDTH // 2, pin_top - PIN_SIZE // 2)
-        ports[net] = ("met3", pin)
+        drawing.box(cell, "metal3_pin", *pin)
+        drawing.label(cell, "metal3_label", net, left + BUS_WIDTH // 2, pin_top - PIN_SIZE // 2)
+        ports[net] = ("metal3", pin)
     return ports

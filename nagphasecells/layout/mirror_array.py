@@ -23,8 +23,8 @@ class Group:
 
 
 def draw_mirror_array(drawing, name, placement, groups, length, dummy_width,
-                      gate_net, source_net, dummy_rings=1):
-    """Draw a mirror array of single-finger NMOS units on a common gate and source.
+                      gate_net, source_net, dummy_rings=1, fingers=1):
+    """Draw a mirror array of NMOS units on a common gate and source.
 
     groups maps each placement key to its drain net and to the width of every
     unit, taken in slot order (bottom row first, left to right), so that any
@@ -37,7 +37,7 @@ def draw_mirror_array(drawing, name, placement, groups, length, dummy_width,
     track_order = list(dict.fromkeys([gate_net] + [group.net for group in groups.values()]))
     spec = GridSpec(placement=placement, groups=grid_groups, length=length, dummy_width=dummy_width,
                     kind="nmos", rail_tap="substrate", rail_net=source_net, track_order=track_order,
-                    dummy_columns=dummy_rings, dummy_rows=dummy_rings)
+                    dummy_columns=dummy_rings, dummy_rows=dummy_rings, fingers=fingers)
     array = draw_device_grid(drawing, name, spec)
     array.ring = draw_substrate_ring(drawing, array.cell, array.inner)
     label_ring(drawing, array.cell, array.ring, source_net, array.ports)

@@ -6,10 +6,11 @@
 from dataclasses import dataclass, field
 
 from ..kits import KitError
-from .drawing import DrawingError, bounds, cut_array
+from .contacts import land_column, land_pad, pad_inset, pad_least_width
+from .drawing import DrawingError, cut_array
 
 # Extra clearance above the minimum, so that the gate contacts keep a margin
-# to both the diffusion (licon.14) and the gate (npc.4) after rounding.
+# to the diffusion, and their mark to the gate, after rounding.
 GATE_ROW_MARGIN = 10
 
 
@@ -31,8 +32,9 @@ class Mos:
 
 
 def default_gate_row(kit, width):
-    clearance = max(kit.rule("poly_licon_diff_space"),
-                    kit.rule("npc_gate_space") + kit.rule("npc_poly_licon_enclosure"))
+    clearance = kit.rule("poly_contact_diff_space")
+    if kit.has_layer("poly_contact_mark"):
+        clearance = max(clearance, kit.rule("mark_gate_space") + kit.rule("mark_poly_contact_enclosure"))
     return width + clearance + GATE_ROW_MARGIN
 
 
@@ -40,7 +42,7 @@ def draw_mos(drawing, kind, width, length, fingers=1, gate_row_y=None):
     """Draw a MOS of a kit kind with its diffusion's lower-left corner at the origin.
 
     Columns alternate source and drain from the left, and the gates join in a
-    poly bar above the diffusion. Each gate gets a met1 pad between the
+    poly bar above the diffusion. Each gate gets a metal1 pad between the
     straps where it fits; a gate too short for that gets one pad at the left
     end of the bar instead. A kind with a well gets its well around the
     diffusion; its well tie is the caller's.
@@ -74,8 +76,10 @@ def draw_mos(drawing, kind, width, length, fingers=1, gate_row_y=None):
 
     # diffusion, implant and well
     drawing.box(cell, "diff", 0, 0, diff_right, width)
-    margin = rule("implant_diff_enclosure")
-    implant = drawing.box(cell, device_kind.implant, -margin, -margin, diff_right + margin, width + margin)
+    implant = None
+    if device_kind.implant:
+        margin = rule("implant_diff_enclosure")
+        implant = drawing.box(cell, device_kind.implant, -margin, -margin, diff_right + margin, width + margin)
     well = None
     if device_kind.well:
         well = drawing.box(cell, device_kind.well, *_well_box(kit, (0, 0, diff_right, width), device_kind.well_enclosure))
@@ -99,9 +103,12 @@ def draw_mos(drawing, kind, width, length, fingers=1, gate_row_y=None):
 # ----------------------------------------------------------------------
 def _columns(kit, length, fingers):
     rule = kit.rule
-    licon = rule("licon_size")
-    gate_space = rule("licon_gate_space")
-    outer = kit.snap_up(max(rule("diff_licon_enclosure_one"), rule("diff_gate_extension") - licon - gate_space))
+    size = rule("contact_size")
+    gate_space = rule("contact_gate_space")
+    outer = rule("diff_contact_enclosure_one")
+    if kit.has_rule("diff_gate_extension"):
+        outer = max(outer, rule("diff_gate_extension") - size - gate_space)
+    outer = kit.snap_up(outer)
 
     columns = []
     gates = []
@@ -110,33 +117,25 @@ def _columns(kit, length, fingers):
         columns.append(x)
         if finger == fingers:
             break
-        gate_left = x + licon + gate_space
+        gate_left = x + size + gate_space
         gates.append((gate_left, gate_left + length))
         x = gate_left + length + gate_space
-    return columns, gates, columns[-1] + licon + outer
+    return columns, gates, columns[-1] + size + outer
 
 
 def _draw_column(drawing, cell, left, width):
-    """Contacts, li strip and met1 strap of one source or drain column."""
+    """Contacts and the stack up to the metal1 strap of one source or drain column."""
     rule = drawing.kit.rule
-    licon = rule("licon_size")
-    contacts = cut_array(drawing, cell, "licon", (left, 0, left + licon, width),
-                         licon, rule("licon_space"), 0, rule("diff_licon_enclosure_one"))
-    _, contact_bottom, _, contact_top = bounds(contacts)
-    li_extension = rule("li_licon_enclosure_one")
-    li_strip = drawing.box(cell, "li", left, contact_bottom - li_extension, left + licon, contact_top + li_extension)
-    mcons = cut_array(drawing, cell, "mcon", li_strip, rule("mcon_size"), rule("mcon_space"), 0, 0)
-    _, mcon_bottom, _, mcon_top = bounds(mcons)
-    enclosure = rule("met1_mcon_enclosure_one")
-    return drawing.box(cell, "met1", left - enclosure, mcon_bottom - enclosure,
-                       left + licon + enclosure, mcon_top + enclosure)
+    size = rule("contact_size")
+    contacts = cut_array(drawing, cell, "contact", (left, 0, left + size, width),
+                         size, rule("contact_space"), 0, rule("diff_contact_enclosure_one"))
+    return land_column(drawing, cell, contacts)
 
 
 def _pad_slots(kit, gates, straps):
-    """Pad boxes between the straps either side of each gate, or None where one does not fit."""
-    rule = kit.rule
-    strap_space = rule("met1_space")
-    least = rule("mcon_size") + 2 * rule("met1_mcon_enclosure_one")
+    """Pad spans between the straps either side of each gate, or None where one does not fit."""
+    strap_space = kit.rule("metal1_space")
+    least = pad_least_width(kit)
     slots = []
     for index in range(len(gates)):
         pad_left = straps[index][2] + strap_space
@@ -148,58 +147,35 @@ def _pad_slots(kit, gates, straps):
 
 
 def _draw_gates(drawing, cell, gates, straps, gate_row_y):
-    """Gate poly, the bar, its contacts and the met1 pads; returns pads, left extent and bar top."""
+    """Gate poly, the bar, its contacts and the metal1 pads; returns pads, left extent and bar top."""
     kit = drawing.kit
     rule = kit.rule
-    licon = rule("licon_size")
+    size = rule("contact_size")
     endcap = rule("poly_gate_endcap")
-    poly_enclosure = rule("poly_licon_enclosure_one")
-    side = rule("poly_licon_enclosure")
-    enclosure = rule("met1_mcon_enclosure_one")
-    li_extension = rule("li_licon_enclosure_one")
-    npc = rule("npc_poly_licon_enclosure")
+    poly_enclosure = rule("poly_contact_enclosure_one")
     bar_bottom = gate_row_y - poly_enclosure
-    bar_top = gate_row_y + licon + poly_enclosure
+    bar_top = gate_row_y + size + poly_enclosure
     for gate_left, gate_right in gates:
         drawing.box(cell, "poly", gate_left, -endcap, gate_right, bar_bottom)
 
     slots = _pad_slots(kit, gates, straps)
+    bar_left = gates[0][0]
     if slots is None:
         # Gates too short for a pad between the straps share one pad left of
         # the source strap, so that every strap can still run straight up.
-        pad_right = straps[0][0] - rule("met1_space")
-        pad_left = pad_right - licon - 2 * enclosure
-        contact_left = pad_left + enclosure
-        head_left = contact_left - side
-        drawing.box(cell, "poly", head_left, bar_bottom, gates[-1][1], bar_top)
-        gate_contacts = [drawing.box(cell, "licon", contact_left, gate_row_y, contact_left + licon, gate_row_y + licon)]
+        pad_right = straps[0][0] - rule("metal1_space")
+        pad_left = pad_right - pad_least_width(kit)
+        contact_left = kit.snap_down((pad_left + pad_right - size) // 2)
+        bar_left = min(bar_left, contact_left - rule("poly_contact_enclosure"))
         slots = [(pad_left, pad_right)]
-    else:
-        drawing.box(cell, "poly", gates[0][0], bar_bottom, gates[-1][1], bar_top)
-        gate_contacts = []
-        for gate_left, gate_right in gates:
-            if gate_right - gate_left - 2 * side >= licon:
-                gate_contacts += cut_array(drawing, cell, "licon", (gate_left, gate_row_y, gate_right,
-                                                                    gate_row_y + licon),
-                                           licon, rule("licon_space"), side, 0)
-        if not gate_contacts:
-            gate_contacts = cut_array(drawing, cell, "licon",
-                                      (gates[0][0], gate_row_y, gates[-1][1], gate_row_y + licon),
-                                      licon, rule("licon_space"), side, 0)
+    drawing.box(cell, "poly", bar_left, bar_bottom, gates[-1][1], bar_top)
 
-    contact_left, _, contact_right, _ = bounds(gate_contacts)
-    drawing.box(cell, "li", contact_left - li_extension, gate_row_y, contact_right + li_extension, gate_row_y + licon)
-    npc_box = drawing.box(cell, "npc", contact_left - npc, gate_row_y - npc, contact_right + npc,
-                          gate_row_y + licon + npc)
-
-    pads = []
-    for pad_left, pad_right in slots:
-        mcons = cut_array(drawing, cell, "mcon", (pad_left + enclosure, gate_row_y, pad_right - enclosure,
-                                                  gate_row_y + licon),
-                          rule("mcon_size"), rule("mcon_space"), 0, 0)
-        _, mcon_bottom, _, mcon_top = bounds(mcons)
-        pads.append(drawing.box(cell, "met1", pad_left, mcon_bottom - enclosure, pad_right, mcon_top + enclosure))
-    left = min(0, npc_box[0], contact_left - li_extension, pads[0][0])
+    pads = [land_pad(drawing, cell, pad_left, pad_right, gate_row_y) for pad_left, pad_right in slots]
+    left = min(0, bar_left, pads[0][0])
+    if kit.has_layer("local"):
+        left = min(left, pads[0][0] + pad_inset(kit) - rule("local_contact_enclosure_one"))
+    if kit.has_layer("poly_contact_mark"):
+        left = min(left, pads[0][0] + pad_inset(kit) - rule("mark_poly_contact_enclosure"))
     return pads, left, bar_top
 
 

@@ -5,7 +5,7 @@
 
 from dataclasses import dataclass
 
-from .drawing import cut_array
+from .contacts import contacted_tap
 
 
 @dataclass
@@ -19,18 +19,17 @@ class Ring:
 
 
 def ring_width(kit):
-    return kit.rule("licon_size") + 2 * kit.rule("tap_licon_enclosure_one")
+    return kit.rule("contact_size") + 2 * kit.rule("tap_contact_enclosure_one")
 
 
 def draw_ring(drawing, cell, inner, kind="substrate", width=None):
-    """Close a ring of tap around the inner box, contacted up to met1 on every side.
+    """Close a ring of tap around the inner box, contacted up to metal1 on every side.
 
     The tap kind comes from the kit table: a substrate ring sits in the
     substrate, and a well ring sits inside its own well, which covers the
     ring and everything inside it.
     """
     kit = drawing.kit
-    rule = kit.rule
     tap = kit.tap_kind(kind)
     width = width or ring_width(kit)
     left, bottom, right, top = inner
@@ -42,20 +41,13 @@ def draw_ring(drawing, cell, inner, kind="substrate", width=None):
         "right":  (right, bottom, right + width, top),
     }
 
-    tap_enclosure = rule("tap_licon_enclosure_one")
-    mcon_enclosure = rule("met1_mcon_enclosure_one")
-    implant = rule("implant_diff_enclosure")
+    # vertical sides stop their cuts short of the corners, which the horizontal sides contact
     for key in ("bottom", "top", "left", "right"):
         box = sides[key]
-        drawing.box(cell, "tap", *box)
-        drawing.box(cell, "li", *box)
-        drawing.box(cell, "met1", *box)
-        drawing.box(cell, tap.implant, box[0] - implant, box[1] - implant, box[2] + implant, box[3] + implant)
-
-        # vertical sides stop short of the corners, which the horizontal sides contact
-        region = box if key in ("bottom", "top") else (box[0], box[1] + tap_enclosure, box[2], box[3] - tap_enclosure)
-        cut_array(drawing, cell, "licon", region, rule("licon_size"), rule("licon_space"), tap_enclosure, tap_enclosure)
-        cut_array(drawing, cell, "mcon", region, rule("mcon_size"), rule("mcon_space"), mcon_enclosure, mcon_enclosure)
+        contacted_tap(drawing, cell, box, trim_ends=key in ("left", "right"))
+        if tap.implant:
+            implant = kit.rule("implant_diff_enclosure")
+            drawing.box(cell, tap.implant, box[0] - implant, box[1] - implant, box[2] + implant, box[3] + implant)
 
     outer = (left - width, bottom - width, right + width, top + width)
     well = None

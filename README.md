@@ -17,6 +17,7 @@ The cells built so far are listed in the following table.
 | Cell | Kit | Contents | Status |
 |---|---|---|---|
 | weight_dac | SKY130 | 16 unit NMOS current sources in binary groups (1, 2, 4, 8) and one fixed unit, a two-unit reference, a ring of 22 dummies and a substrate ring, placed common-centroid | DRC, LVS, extraction and the tail-mismatch row pass in sign-off (doc/weight_dac.rst) |
+| weight_dac | SG13G2 | the same array in sg13_lv_nmos, units of two fingers | DRC, LVS, extraction and the tail-mismatch row pass in sign-off (doc/weight_dac.rst, section 4) |
 | cross_quad_nmos | SKY130 | the core's NMOS pair, two devices of four segments each in two rows (ABBA over BAAB), dummies at the row ends, shared source, in a substrate ring | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 | cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 
@@ -42,6 +43,9 @@ Two commands serve every user of the repository:
 `python -m nagphasecells check-rings --kit sky130` holds every built cell
 to the expected-ring list `rings/sky130.toml` and exits non-zero, naming
 cell and ring, when a ring is missing, open or does not enclose its gates.
+`python -m nagphasecells check-lu-b --kit sg13g2` and `check-wide-metal`
+measure the SG13G2 latch-up tie reach (LU.b) and the space beside wide
+metal on every built cell, and exit non-zero when a rule fails.
 `.ci/run` installs, builds, runs `make check`, prints the time of each step
 and then prints `signoff/pending`.
 
