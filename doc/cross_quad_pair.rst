@@ -104,7 +104,8 @@ then rise side by side in met1 to a channel of five met2 tracks above each
 row, in the order ``gate_a``, ``drain_a``, ``source``, ``drain_b``,
 ``gate_b``. Both rows carry the same tracks at the same length, so the two
 halves of each device see equal gate and drain straps, and the order is
-symmetric in A and B. Each net's tracks join a met3 vertical at the right
+symmetric in A and B. The strap router draws the tracks, sized for the
+peak current of 160 uA, and joins each net's tracks on a met3 vertical at the right
 edge, where its port is labelled. The dummies tie gate, source and drain to
 the tap rail under their row.
 

@@ -109,7 +109,9 @@ Each row has a p-tap rail under it, strapped in met1, so that every source
 sees the same short path to ``vss`` and every N+ area lies well within the
 15 um of LU.2 of a substrate tie. Drains and gates leave upwards in met1 to a
 channel of met2 tracks above the row, one track per net present in that row.
-The tracks end at a bus of met3 verticals, one per net, at the right edge,
+The strap router draws the tracks and their vias, and ends them at a bus of
+met3 verticals, one per net, at the right edge, each as wide as the current
+it carries needs (the router datasheet),
 where the ports are labelled. A contacted p-tap ring encloses the whole cell.
 Each rail's tap stops 0.27 um short of the ring, so that the ring stays one
 closed loop of tap around every gate, and the met1 of rail and ring joins.

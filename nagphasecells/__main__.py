@@ -22,13 +22,32 @@ def build(kit_name, out_folder):
     gds_folder.mkdir(parents=True, exist_ok=True)
     netlist_folder.mkdir(parents=True, exist_ok=True)
 
+    strap_folder = out_folder / "straps"
+    strap_folder.mkdir(parents=True, exist_ok=True)
+
     built = []
     for cell, block in blocks.cells(sizes):
         drawing, top = block.layout_view(kit, sizes, cell)
         drawing.write(gds_folder / f"{cell}.gds", top)
         (netlist_folder / f"{cell}.spice").write_text(block.schematic_view(kit, sizes, cell))
+        (strap_folder / f"{cell}.toml").write_text(strap_table(kit, cell, drawing))
         built.append(cell)
     return built
+
+
+def strap_table(kit, cell, drawing):
+    """The router's straps and vias of one cell with their currents, for the current-density check."""
+    lines = ["# Straps and vias that the strap router drew, written by python -m nagphasecells build",
+             f'cell = "{cell}"', f'kit  = "{kit.name}"', ""]
+    for strap in drawing.straps:
+        lines += ["[[strap]]", f'net        = "{strap.net}"', f'layer      = "{strap.layer}"',
+                  f"box_nm     = [{', '.join(str(value) for value in strap.box)}]",
+                  f"current_ua = {strap.current_a * 1e6:.6g}", ""]
+    for group in drawing.vias:
+        cuts = ", ".join("[" + ", ".join(str(value) for value in cut) + "]" for cut in group.cuts)
+        lines += ["[[via]]", f'net        = "{group.net}"', f'layer      = "{group.layer}"',
+                  f"cuts_nm    = [{cuts}]", f"current_ua = {group.current_a * 1e6:.6g}", ""]
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -46,6 +65,9 @@ def main(argv=None):
         rule_command = commands.add_parser(name, help=text)
         rule_command.add_argument("--kit", required=True)
         rule_command.add_argument("--gds", default=None, help="folder of built GDS (default build/KIT/gds)")
+    density_command = commands.add_parser("check-current-density", help="every routed strap against its current")
+    density_command.add_argument("--kit", required=True)
+    density_command.add_argument("--build", default=None, help="build folder with gds/ and straps/ (default build/KIT)")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check-rings":
@@ -57,6 +79,9 @@ def main(argv=None):
     if arguments.command == "check-wide-metal":
         from .checks import wide_metal
         return wide_metal.command(arguments.kit, arguments.gds)
+    if arguments.command == "check-current-density":
+        from .checks import current_density
+        return current_density.command(arguments.kit, arguments.build)
 
     out_folder = Path(arguments.out or f"build/{arguments.kit}")
     try:

@@ -147,6 +147,65 @@ class Kit:
         self.layer(metal)
         return metal
 
+    def routing(self):
+        """Pin layers, and the horizontal and vertical layers that the strap router draws on."""
+        table = self._section("routing")
+        pins = table.get("pins")
+        if not (isinstance(pins, list) and pins and all(isinstance(layer, str) for layer in pins)):
+            raise KitError(f"kit '{self.name}': [routing] needs pins = [layer, ...]")
+        layers = {"pins": list(pins)}
+        for key in ("horizontal", "vertical"):
+            if not isinstance(table.get(key), str):
+                raise KitError(f"kit '{self.name}': [routing] needs a {key} layer")
+            layers[key] = table[key]
+        for layer in pins + [layers["horizontal"], layers["vertical"]]:
+            self.layer(layer)
+        return layers
+
+    def cut_between(self, lower, upper):
+        """The cut that joins two conductors in [connections]."""
+        for cut, below, above in self.connections():
+            if lower in below and upper in above:
+                return cut
+        raise KitError(f"kit '{self.name}': no cut in [connections] joins {lower} to {upper}")
+
+    def current_rating(self):
+        """Rated and held temperatures of the current limits, with the derating factor between them.
+
+        Black's equation keeps the electromigration lifetime at the held
+        temperature equal to that at the rated one when the density scales
+        by exp(-Ea / (n k) (1/T_rated - 1/T_held)).
+        """
+        table = self._section("current_density")
+        values = {}
+        for key in ("rated_c", "held_c", "activation_ev", "exponent"):
+            value = table.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise KitError(f"kit '{self.name}': [current_density] needs a numeric {key}")
+            values[key] = float(value)
+        if values["activation_ev"] <= 0 or values["exponent"] <= 0 or values["held_c"] < values["rated_c"]:
+            raise KitError(f"kit '{self.name}': [current_density] needs Ea > 0, n > 0 and held_c >= rated_c")
+        boltzmann_ev = 8.617333262e-5
+        rated_k, held_k = values["rated_c"] + 273.15, values["held_c"] + 273.15
+        values["factor"] = math.exp(-values["activation_ev"] / (values["exponent"] * boltzmann_ev)
+                                    * (1.0 / rated_k - 1.0 / held_k))
+        return values
+
+    def current_limit(self, layer):
+        """Allowed DC current at the held temperature: A per um of width on a metal, A per cut on a cut."""
+        limits = self._section("current_density").get("limits")
+        if not isinstance(limits, dict) or layer not in limits:
+            raise KitError(f"kit '{self.name}': no current limit for '{layer}' in [current_density.limits]")
+        entry = limits[layer]
+        if not isinstance(entry, dict) or "value" not in entry or "cite" not in entry or "unit" not in entry:
+            raise KitError(f"kit '{self.name}': current limit '{layer}' needs value, unit and cite")
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"kit '{self.name}': current limit '{layer}' has no positive value")
+        if entry["unit"] not in ("mA/um", "mA"):
+            raise KitError(f"kit '{self.name}': current limit '{layer}' must be in mA/um or mA per cut")
+        return value * 1e-3 * self.current_rating()["factor"]
+
     def connections(self):
         """Cuts with the conductors that they join, for the own connectivity checks."""
         table = self._section("connections")

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 from .. import netlist
 from ..layout import Drawing, draw_ring
-from ..layout.device_grid import GridGroup, GridSpec, draw_device_grid, label_ring
+from ..layout.device_grid import GridGroup, GridSpec, connections, draw_device_grid, label_ring
+from ..layout.router import route
 from ..sizes import SizeError, length_nm, section
 
 CELLS = ["cross_quad_nmos", "cross_quad_pmos"]
@@ -53,6 +54,7 @@ class PairDesign:
     length: int
     segment_width: int
     placement: list
+    peak_current_a: float
 
 
 def segments_per_device(placement):
@@ -71,15 +73,19 @@ def design(sizes, cell, placement=PLACEMENT):
         table = section(sizes, "core")
         width = length_nm(table.get("pair_width_um"), "core.pair_width_um")
         length = length_nm(table.get("pair_length_um"), "core.pair_length_um")
+        peak = table.get("peak_current_ua")
     else:
         table = section(sizes, cell)
         width = length_nm(table.get("width_um"), f"{cell}.width_um")
         length = length_nm(table.get("length_um"), f"{cell}.length_um")
+        peak = table.get("peak_current_ua")
+    if isinstance(peak, bool) or not isinstance(peak, (int, float)) or not peak > 0:
+        raise SizeError(f"{cell}: the size table needs a positive peak_current_ua for the pair")
     segments = segments_per_device(placement)
     if width % segments:
         raise SizeError(f"{cell}: W = {width} nm does not split into {segments} equal segments")
     return PairDesign(cell=cell, flavour=flavour, width=width, length=length,
-                      segment_width=width // segments, placement=list(placement))
+                      segment_width=width // segments, placement=list(placement), peak_current_a=peak * 1e-6)
 
 
 # ----------------------------------------------------------------------
@@ -96,6 +102,15 @@ def draw(kit, sizes, cell, placement=PLACEMENT):
                     track_order=TRACK_ORDER, dummy_columns=1, dummy_rows=0)
     drawing = Drawing(kit)
     grid = draw_device_grid(drawing, cell, spec)
+
+    # At the peak one device takes the whole current, a quarter in each
+    # segment. The shared source is sized for A alone, because A and B never
+    # carry it at once and B's share of every source track equals A's.
+    segment = pair.peak_current_a / segments
+    currents = {("A", "D"): segment, ("B", "D"): segment, ("A", "S"): segment}
+    routed = route(drawing, grid.cell, connections(grid, currents), grid.plan)
+    grid.ports.update(routed.ports)
+
     grid.ring = draw_ring(drawing, grid.cell, grid.inner, flavour.rail_tap)
     label_ring(drawing, grid.cell, grid.ring, flavour.rail_net, grid.ports)
 

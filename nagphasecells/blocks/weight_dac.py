@@ -7,7 +7,9 @@ from dataclasses import dataclass
 
 from .. import netlist
 from ..layout import Drawing, draw_mirror_array
+from ..layout.device_grid import connections
 from ..layout.mirror_array import Group
+from ..layout.router import route
 from ..sizes import SizeError, length_nm, section
 
 CELL = "weight_dac"
@@ -85,7 +87,19 @@ def draw(kit, sizes, placement=PLACEMENT):
     drawing = Drawing(kit)
     array = draw_mirror_array(drawing, CELL, dac.placement, dac.groups, dac.length, dac.dummy_width,
                               gate_net=GATE_NET, source_net=SOURCE_NET, fingers=dac.fingers)
+    routed = route(drawing, array.cell, router_input(array, dac), array.plan)
+    array.ports.update(routed.ports)
     return drawing, array
+
+
+def unit_current_a(dac):
+    return dac.bias_current_ua * 1e-6 / len(dac.groups["reference"].widths)
+
+
+def router_input(array, dac):
+    """Every unit's drain carries one unit current; gates carry none."""
+    currents = {(key, "D"): unit_current_a(dac) for key in dac.groups}
+    return connections(array, currents)
 
 
 def schematic_devices(sizes, placement=PLACEMENT):

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from .contacts import contacted_tap
 from .drawing import DrawingError
 from .mos import default_gate_row, draw_mos
+from .router import Connection, Pin, Plan
 
 DUMMY = "."
 
@@ -80,8 +81,20 @@ class DeviceGrid:
     columns: int
     rows: int
     inner: tuple
+    pins: list = field(default_factory=list)
+    plan: object = None
+    track_order: list = field(default_factory=list)
     ports: dict = field(default_factory=dict)
     ring: object = None
+
+
+@dataclass(frozen=True)
+class PinSite:
+    """Where a terminal's strap meets its track: net, group, terminal (S, D or G) and the metal1 landing."""
+    net: str
+    group: str
+    terminal: str
+    box: tuple
 
 
 @dataclass
@@ -116,11 +129,11 @@ def draw_device_grid(drawing, name, spec):
     """Draw single-finger devices on a grid, each terminal strapped to its net.
 
     A terminal on the rail net drops to the tap rail below its row; every
-    other terminal rises to a met2 track of its net in the channel above the
-    row. Tracks keep one order and one length in every row, and each net's
-    tracks join on a met3 bus at the right, which carries its pin. Dummies
-    tie every terminal to the rail. The rails reach the inner box, around
-    which the caller closes its rings.
+    other terminal rises in metal1 to the height of its net's track in the
+    channel above the row, where it leaves a pin for the strap router. The
+    tracks keep one order in every row, and the plan gives each net a trunk
+    lane at the right. Dummies tie every terminal to the rail. The rails
+    reach the inner box, around which the caller closes its rings.
     """
     grid = grid_from_placement(spec.placement, spec.dummy_columns, spec.dummy_rows)
     _check_groups(drawing.kit, grid, spec)
@@ -142,10 +155,26 @@ def draw_device_grid(drawing, name, spec):
 
     cell = drawing.cell(name)
     track_y = _draw_rows(drawing, cell, frame, spec)
-    devices = _draw_devices(drawing, cell, frame, spec, device, track_y, reference)
-    ports = _draw_tracks_and_bus(drawing, cell, frame, spec, track_y)
+    devices, pins = _draw_devices(drawing, cell, frame, spec, device, track_y, reference)
+    rule = drawing.kit.rule
+    plan = Plan(start_x=0, lanes=dict(frame.bus_x), lane_room=BUS_PITCH - rule("metal3_space"),
+                track_room=TRACK_PITCH - rule("metal2_space"), port_top=frame.inner[3] - RING_GAP // 2,
+                port_size=PIN_SIZE)
     return DeviceGrid(cell=cell, devices=devices, column_pitch=frame.column_pitch, row_pitch=frame.row_pitch,
-                      columns=len(grid[0]), rows=len(grid), inner=frame.inner, ports=ports)
+                      columns=len(grid[0]), rows=len(grid), inner=frame.inner, pins=pins, plan=plan,
+                      track_order=list(spec.track_order))
+
+
+def connections(grid, currents):
+    """Router input: the pins of each net in track order, each carrying the current of its terminal.
+
+    currents maps (group, terminal) to amperes; a terminal that it does not
+    name carries none.
+    """
+    by_net = {net: [] for net in grid.track_order}
+    for site in grid.pins:
+        by_net[site.net].append(Pin("metal1", site.box, currents.get((site.group, site.terminal), 0.0)))
+    return [Connection(net, pins) for net, pins in by_net.items()]
 
 
 def label_ring(drawing, cell, ring, net, ports):
@@ -264,6 +293,7 @@ def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
     # widths are consumed in slot order, bottom row first
     queues = {key: list(group.widths) for key, group in spec.groups.items()}
     devices = []
+    pins = []
     serial = {}
     for row_index, row in enumerate(frame.grid):
         y0 = row_index * frame.row_pitch
@@ -287,9 +317,9 @@ def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
             else:
                 nets = spec.groups[key].nets
                 net = nets["D"]
-                terminals = [(box, nets["S"]) for box in sources] + [(box, nets["D"]) for box in drains]
-                terminals.append((pads[0], nets["G"]))
-                for terminal, net_name in terminals:
+                terminals = [(box, nets["S"], "S") for box in sources] + [(box, nets["D"], "D") for box in drains]
+                terminals.append((pads[0], nets["G"], "G"))
+                for terminal, net_name, kind in terminals:
                     if net_name == spec.rail_net:
                         drawing.box(cell, "metal1", x0 + terminal[0], rail_middle, x0 + terminal[2],
                                     y_device + terminal[3])
@@ -298,14 +328,15 @@ def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
                     y_track = track_y[(row_index, net_name)]
                     top = y_track + via1 // 2 + met1_enclosure
                     drawing.box(cell, "metal1", centre - strap_half, y_device + terminal[1], centre + strap_half, top)
-                    drawing.box(cell, "via1", centre - via1 // 2, y_track - via1 // 2, centre + via1 // 2,
-                                y_track + via1 // 2)
+                    pins.append(PinSite(net=net_name, group=key, terminal=kind,
+                                        box=(centre - strap_half, y_track - via1 // 2 - met1_enclosure,
+                                             centre + strap_half, top)))
 
             gates = [(x0 + g[0], y_device + g[1], x0 + g[2], y_device + g[3]) for g in mos.gates]
             devices.append(PlacedDevice(name=f"{group_name}_{serial[group_name] - 1}", group=group_name, net=net,
                                         width=width, column=column_index, row=row_index,
                                         origin=(x0, y_device), gates=gates))
-    return devices
+    return devices, pins
 
 
 def _tie_dummy(drawing, cell, x0, y_device, rail_middle, sources, drains, pads):
@@ -325,35 +356,3 @@ def _tie_dummy(drawing, cell, x0, y_device, rail_middle, sources, drains, pads):
     drawing.box(cell, "metal1", x0 + left, y_device + pad_bottom, x0 + right, y_device + pad_top)
 
 
-# ----------------------------------------------------------------------
-# Tracks and bus
-# ----------------------------------------------------------------------
-def _draw_tracks_and_bus(drawing, cell, frame, spec, track_y):
-    kit = drawing.kit
-    rule = kit.rule
-    via2 = rule("via2_size")
-    met2_end = rule("metal2_via2_enclosure_one")
-    met3_end = rule("metal3_via2_enclosure")
-    bus_span = {}
-    for (row_index, net), y_track in track_y.items():
-        centre = frame.bus_x[net] + BUS_WIDTH // 2
-        right = kit.snap_up(centre + via2 // 2 + met2_end)
-        drawing.box(cell, "metal2", 0, y_track - TRACK_WIDTH // 2, right, y_track + TRACK_WIDTH // 2)
-        drawing.box(cell, "via2", centre - via2 // 2, y_track - via2 // 2, centre + via2 // 2, y_track + via2 // 2)
-        low, high = bus_span.get(net, (y_track, y_track))
-        bus_span[net] = (min(low, y_track), max(high, y_track))
-
-    ports = {}
-    pin_top = frame.inner[3] - RING_GAP // 2
-    for net in spec.track_order:
-        if net not in bus_span:
-            raise GridError(f"net '{net}' reaches no track")
-        low, _ = bus_span[net]
-        left = frame.bus_x[net]
-        bottom = kit.snap_down(low - via2 // 2 - met3_end)
-        drawing.box(cell, "metal3", left, bottom, left + BUS_WIDTH, pin_top)
-        pin = (left, pin_top - PIN_SIZE, left + BUS_WIDTH, pin_top)
-        drawing.box(cell, "metal3_pin", *pin)
-        drawing.label(cell, "metal3_label", net, left + BUS_WIDTH // 2, pin_top - PIN_SIZE // 2)
-        ports[net] = ("metal3", pin)
-    return ports

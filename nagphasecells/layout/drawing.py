@@ -18,6 +18,8 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = kit.dbu_um
         self._layers = {}
+        self.straps = []
+        self.vias = []
 
     def layer(self, key):
         if key not in self._layers:

@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------
+# test_router.py
+# Strap router: widths by current, vias and refusals
+# ----------------------------------------------------------------------
+
+import math
+
+import klayout.db as db
+import pytest
+
+from nagphasecells.kits import load_kit
+from nagphasecells.layout import Drawing
+from nagphasecells.layout.router import Connection, Pin, Plan, RouteError, needed_cuts, needed_width, route
+
+PLAN = Plan(start_x=0, lanes={"a": 10000, "b": 10800}, lane_room=500, track_room=300, port_top=20000,
+            port_size=400)
+
+
+def pin_at(x, y, current_a=10e-6, layer="metal1"):
+    return Pin(layer, (x, y - 160, x + 290, y + 160), current_a)
+
+
+def routed(kit, connections, plan=PLAN):
+    drawing = Drawing(kit)
+    cell = drawing.cell("routed")
+    result = route(drawing, cell, connections, plan)
+    return drawing, cell, result
+
+
+def region(drawing, cell, key):
+    return db.Region(cell.begin_shapes_rec(drawing.layer(key)))
+
+
+# ----------------------------------------------------------------------
+# Widths and cuts
+# ----------------------------------------------------------------------
+def test_width_for_one_milliampere_matches_hand_calculation():
+    kit = load_kit("sky130")
+    factor = math.exp(-0.9 / (2 * 8.617333262e-5) * (1 / 363.15 - 1 / 398.15))
+    hand_um = 1e-3 / (2.8e-3 * factor)
+    assert hand_um == pytest.approx(1.2642, abs=1e-4)
+    assert needed_width(kit, "metal2", 1e-3) == 5 * math.ceil(hand_um * 1000 / 5)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_small_currents_take_the_minimum_or_the_via_landing(kit_name):
+    kit = load_kit(kit_name)
+    assert needed_width(kit, "metal2", 0.0) == kit.rule("metal2_width")
+    landing = kit.rule("via2_size") + 2 * kit.rule("metal2_via2_enclosure")
+    assert needed_width(kit, "metal2", 1e-6, ["via2"]) == max(kit.rule("metal2_width"), landing)
+
+
+def test_cut_count_steps_just_past_the_limit():
+    kit = load_kit("sky130")
+    limit = kit.current_limit("via2")
+    assert needed_cuts(kit, "via2", limit) == 1
+    assert needed_cuts(kit, "via2", limit * 1.001) == 2
+
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+def test_pins_of_a_row_share_one_track_and_reach_the_trunk():
+    kit = load_kit("sky130")
+    drawing, cell, result = routed(kit, [Connection("a", [pin_at(1000, 3000), pin_at(3000, 3000)])])
+    tracks = [strap for strap in result.straps if strap.layer == "metal2"]
+    trunks = [strap for strap in result.straps if strap.layer == "metal3"]
+    assert len(tracks) == 1 and len(trunks) == 1
+    assert tracks[0].current_a == pytest.approx(20e-6) and trunks[0].current_a == pytest.approx(20e-6)
+    assert tracks[0].box[0] == 0 and tracks[0].box[2] > PLAN.lanes["a"]
+    assert trunks[0].box[0] == PLAN.lanes["a"] and trunks[0].box[3] == PLAN.port_top
+    assert region(drawing, cell, "via1").count() == 2 and region(drawing, cell, "via2").count() == 1
+    assert (region(drawing, cell, "via2") - region(drawing, cell, "metal3")).is_empty()
+    assert result.ports["a"][0] == "metal3"
+    assert drawing.straps == result.straps
+
+
+def test_heavy_track_gets_more_crossing_cuts_and_a_wider_trunk():
+    kit = load_kit("sky130")
+    current = 1.5 * kit.current_limit("via2")
+    plan = Plan(start_x=0, lanes={"a": 10000}, lane_room=800, track_room=400, port_top=20000, port_size=400)
+    pins = [pin_at(1000 + 1000 * index, 3000, current / 4) for index in range(4)]
+    drawing, cell, result = routed(kit, [Connection("a", pins)], plan)
+    assert region(drawing, cell, "via2").count() == 2
+    trunk = [strap for strap in result.straps if strap.layer == "metal3"][0]
+    least = 2 * kit.rule("via2_size") + kit.rule("via2_space") + 2 * kit.rule("metal3_via2_enclosure")
+    assert trunk.box[2] - trunk.box[0] >= least
+
+
+# ----------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_two_nets_on_one_track_are_refused_in_either_order(order):
+    kit = load_kit("sky130")
+    pins = {"a": [pin_at(1000, 3000)], "b": [pin_at(3000, 3000)]}
+    with pytest.raises(RouteError, match="nets 'a' and 'b' would short"):
+        routed(kit, [Connection(net, pins[net]) for net in order])
+
+
+def test_tracks_one_space_apart_pass_and_one_step_closer_fail():
+    kit = load_kit("sky130")
+    width = needed_width(kit, "metal2", 10e-6, ["via1", "via2"])
+    apart = width + kit.rule("metal2_space")
+    routed(kit, [Connection("a", [pin_at(1000, 3000)]), Connection("b", [pin_at(3000, 3000 + apart)])])
+    with pytest.raises(RouteError, match="short"):
+        routed(kit, [Connection("a", [pin_at(1000, 3000)]),
+                     Connection("b", [pin_at(3000, 3000 + apart - kit.grid_nm)])])
+
+
+def test_pin_on_a_layer_the_kit_does_not_route_is_refused():
+    kit = load_kit("sky130")
+    with pytest.raises(RouteError, match="pin on metal3, which the kit table does not route from"):
+        routed(kit, [Connection("a", [pin_at(1000, 3000, layer="metal3")])])
+
+
+def test_pin_beyond_its_trunk_is_unreachable():
+    kit = load_kit("sky130")
+    with pytest.raises(RouteError, match="cannot be reached"):
+        routed(kit, [Connection("a", [pin_at(12000, 3000)])])
+
+
+def test_net_without_a_lane_is_unreachable():
+    kit = load_kit("sky130")
+    with pytest.raises(RouteError, match="net 'c' has no trunk lane"):
+        routed(kit, [Connection("c", [pin_at(1000, 3000)])])
+
+
+def test_net_without_pins_is_refused():
+    kit = load_kit("sky130")
+    with pytest.raises(RouteError, match="net 'a' has no pin"):
+        routed(kit, [Connection("a", [])])
+
+
+def test_current_too_large_for_the_channel_is_refused():
+    kit = load_kit("sky130")
+    with pytest.raises(RouteError, match="wider than"):
+        routed(kit, [Connection("a", [pin_at(1000, 3000, 5e-3)])])

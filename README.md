@@ -46,6 +46,9 @@ cell and ring, when a ring is missing, open or does not enclose its gates.
 `python -m nagphasecells check-lu-b --kit sg13g2` and `check-wide-metal`
 measure the SG13G2 latch-up tie reach (LU.b) and the space beside wide
 metal on every built cell, and exit non-zero when a rule fails.
+`python -m nagphasecells check-current-density --kit sky130` holds every
+strap and via that the strap router drew to the kit's current limits at
+125 C (doc/router.rst).
 `.ci/run` installs, builds, runs `make check`, prints the time of each step
 and then prints `signoff/pending`.
 
