@@ -1,11 +1,11 @@
 .. ----------------------------------------------------------------------
 .. cross_quad_pair.rst
-.. Cross-quad pair datasheet, SKY130
+.. Cross-quad pair datasheet, SKY130 and SG13G2
 .. ----------------------------------------------------------------------
 
-=========================
-Cross-quad pairs, SKY130
-=========================
+================
+Cross-quad pairs
+================
 
 -----------
 1  Design
@@ -181,6 +181,26 @@ weight DAC, and the sign-off run of this section caught both. In
 and the ring command fails on it. In ``cut_spacing`` every cut array is
 spaced one grid step under its rule, and DRC fails.
 
+-----------
+4  SG13G2
+-----------
+
+The SG13G2 pairs come from the same generators and the SG13G2 rule table,
+with no other change. The NMOS pair is the SG13G2 core pair of the size
+table, ``sg13_lv_nmos`` with W = 10.4 um and L = 0.13 um per device, in four
+segments of 2.6 um. The PMOS pair is ``sg13_lv_pmos`` at the same size. The
+PMOS pair's well ring is Activ in the n-well without pSD, and its implant
+stands 0.3 um off the gates (pSD.i). The column pitch is 1.92 um and the row
+pitch 7.86 um. The bounding boxes are 18.28 x 17.68 um (323.2 um\
+:sup:`2`) for the NMOS pair and 19.84 x 19.24 um (381.7 um\ :sup:`2`) for
+the PMOS pair.
+
+``signoff run signoff/interpolator_sg13g2.toml`` on the build of this
+revision passed DRC, LVS and parasitic extraction for both cells. The own
+checks of section 3 run on them too, with the same results: both devices at
+zero centroid offset, every segment wired to its device, equal straps, and
+both rings of the PMOS pair and the NMOS pair's ring closed. The LU.b and
+wide-metal scripts of the weight DAC datasheet (section 6) pass on both.
+
 Not run: a testbench on the pairs (their offset and gm come from the sizing
-study), a LEF view, and the SG13G2 cells, which stand in
-``signoff/pending``.
+study) and a LEF view, which stand in ``signoff/pending``.

@@ -115,8 +115,12 @@ the following table.
      - 0.1130
      - 125 C
 
-In these cells every strap is set by its minimum width or its cut landing,
-not by its current, so the margins below are large.
+In the weight DAC and the SKY130 pairs every strap is set by its minimum
+width or its cut landing, not by its current, so their margins are large. The
+resistor pair carries the core's peak current of 160 uA on every strap,
+which sets the width of its SG13G2 port tracks and the cut count of its
+vias, and the 160 uA trunks of the SG13G2 pairs are set by their current
+too.
 
 --------------------------
 3  Current-density check
@@ -165,6 +169,13 @@ on the build of this revision.
      - 80
      - 135.6
      - 1.69
+   * - SKY130
+     - resistor_pair
+     - ``a_0`` via1
+     - 2 cuts
+     - 160
+     - 163.8
+     - 1.02
    * - SG13G2
      - weight_dac
      - ``out_b3`` metal3
@@ -172,6 +183,20 @@ on the build of this revision.
      - 80
      - 163.8
      - 2.05
+   * - SG13G2
+     - cross_quad_nmos, cross_quad_pmos
+     - ``drain_a`` metal3
+     - 0.29 um
+     - 160
+     - 163.8
+     - 1.02
+   * - SG13G2
+     - resistor_pair
+     - ``a_0`` metal2
+     - 0.29 um
+     - 160
+     - 163.8
+     - 1.02
 
 The check's tests take a strap one grid step narrower than its current
 needs (fails) and one exactly at the limit (passes), a via group one cut
@@ -191,5 +216,3 @@ straps. The build stays clean in DRC, and LVS finds eight units on
 ``out_b2`` and four on ``out_b3``. Both sign-off configurations carry the
 fault, and the sign-off runs of this revision caught it on both kits.
 
-Not run: the router has not yet routed a net whose current sets its width,
-so the width rule has been exercised by its tests only.

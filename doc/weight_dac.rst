@@ -325,8 +325,8 @@ of this revision.
      - Beside a line wider than the rule's width, over a parallel run
        longer than its run, the space is at least the rule's space; every
        entry of the kit table's ``[[wide_metal]]`` list is held
-     - Closest case 0.400 um on Metal3 against 0.24 um (M3.e); no other
-       wide line has a neighbour within twice its rule's space
+     - No wide line has a neighbour within twice its rule's space (the
+       router's trunks are 0.29 um wide, under the 0.39 um bound)
 
 Their tests place each distance one grid step inside and exactly at the
 limit, take two faults of unequal margin in both orders, and feed a missing

@@ -65,6 +65,12 @@ def main(argv=None):
         rule_command = commands.add_parser(name, help=text)
         rule_command.add_argument("--kit", required=True)
         rule_command.add_argument("--gds", default=None, help="folder of built GDS (default build/KIT/gds)")
+    resistor_command = commands.add_parser("check-resistors", help="extracted resistor pair against its schematic")
+    resistor_command.add_argument("--kit", required=True)
+    resistor_command.add_argument("--extracted", default=None,
+                                  help="netlist of signoff extract (default build/extracted/resistor_pair.spice)")
+    resistor_command.add_argument("--schematic", default=None,
+                                  help="schematic netlist (default build/KIT/netlist/resistor_pair.spice)")
     density_command = commands.add_parser("check-current-density", help="every routed strap against its current")
     density_command.add_argument("--kit", required=True)
     density_command.add_argument("--build", default=None, help="build folder with gds/ and straps/ (default build/KIT)")
@@ -79,6 +85,9 @@ def main(argv=None):
     if arguments.command == "check-wide-metal":
         from .checks import wide_metal
         return wide_metal.command(arguments.kit, arguments.gds)
+    if arguments.command == "check-resistors":
+        from .checks import resistor_match
+        return resistor_match.command(arguments.kit, arguments.extracted, arguments.schematic)
     if arguments.command == "check-current-density":
         from .checks import current_density
         return current_density.command(arguments.kit, arguments.build)

@@ -16,6 +16,32 @@ class KitError(Exception):
 
 
 @dataclass(frozen=True)
+class ResistorKind:
+    """The kit's poly resistor: model names, drawn layers and the value's parameters (um, ohm)."""
+    devices: tuple
+    body_marks: tuple
+    covers: tuple
+    head_space: str
+    sheet_ohm: float
+    head_ohm_um: float
+    heads: int
+    length_offset_um: float
+    width_offset_um: float
+    head_width_offset_um: float
+
+    def device(self, width_um):
+        for width, name in self.devices:
+            if width is None or abs(width - width_um) < 1e-9:
+                return name
+        known = ", ".join(f"{width:g}" for width, _ in self.devices)
+        raise KitError(f"no resistor model for W = {width_um:g} um (widths: {known})")
+
+    def ohm(self, width_um, length_um):
+        body = self.sheet_ohm * (length_um + self.length_offset_um) / (width_um + self.width_offset_um)
+        return body + self.head_ohm_um / (width_um + self.head_width_offset_um)
+
+
+@dataclass(frozen=True)
 class Kind:
     """A MOS or tap kind: its implant layer ("" where the kit needs none), and its well with the enclosure rule (nm)."""
     name: str
@@ -205,6 +231,49 @@ class Kit:
         if entry["unit"] not in ("mA/um", "mA"):
             raise KitError(f"kit '{self.name}': current limit '{layer}' must be in mA/um or mA per cut")
         return value * 1e-3 * self.current_rating()["factor"]
+
+    def resistor(self):
+        table = self._section("resistor")
+
+        def cited(key):
+            entry = table.get(key)
+            if not isinstance(entry, dict) or "value" not in entry or "cite" not in entry:
+                raise KitError(f"kit '{self.name}': [resistor] {key} needs value and cite")
+            value = entry["value"]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise KitError(f"kit '{self.name}': [resistor] {key} has no numeric value")
+            return float(value)
+
+        def layer_rules(key):
+            pairs = table.get(key)
+            if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs):
+                raise KitError(f"kit '{self.name}': [resistor] {key} must be [[layer, rule or \"\"], ...]")
+            for layer, rule in pairs:
+                self.layer(layer)
+                if rule:
+                    self.rule(rule)
+            return tuple((layer, rule) for layer, rule in pairs)
+
+        if "devices" in table:
+            devices = tuple((float(width), name) for width, name in table["devices"])
+        elif isinstance(table.get("device"), str):
+            devices = ((None, table["device"]),)
+        else:
+            raise KitError(f"kit '{self.name}': [resistor] needs device or devices")
+        heads = table.get("heads")
+        if isinstance(heads, bool) or not isinstance(heads, int) or heads < 1:
+            raise KitError(f"kit '{self.name}': [resistor] heads must be a whole number of at least 1")
+        head_space = table.get("head_space", "")
+        if head_space:
+            self.rule(head_space)
+        for key in ("sheet_ohm", "head_ohm_um"):
+            if cited(key) <= 0:
+                raise KitError(f"kit '{self.name}': [resistor] {key} must be positive")
+        return ResistorKind(devices=devices, body_marks=layer_rules("body_marks"), covers=layer_rules("covers"),
+                            head_space=head_space, sheet_ohm=cited("sheet_ohm"), head_ohm_um=cited("head_ohm_um"),
+                            heads=heads, length_offset_um=cited("length_offset_um"),
+                            width_offset_um=cited("width_offset_um"),
+                            head_width_offset_um=cited("head_width_offset_um"))
 
     def connections(self):
         """Cuts with the conductors that they join, for the own connectivity checks."""

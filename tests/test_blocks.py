@@ -9,10 +9,15 @@ from nagphasecells import blocks
 from nagphasecells.sizes import SizeError, load_sizes
 
 
-def test_each_kit_builds_the_cells_its_size_table_lists():
-    assert [cell for cell, _ in blocks.cells(load_sizes("sky130"))] == \
-        ["weight_dac", "cross_quad_nmos", "cross_quad_pmos"]
-    assert [cell for cell, _ in blocks.cells(load_sizes("sg13g2"))] == ["weight_dac"]
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_each_kit_builds_the_cells_its_size_table_lists(kit_name):
+    assert [cell for cell, _ in blocks.cells(load_sizes(kit_name))] == \
+        ["weight_dac", "cross_quad_nmos", "cross_quad_pmos", "resistor_pair"]
+
+
+def test_a_size_table_may_leave_cells_out():
+    assert [cell for cell, _ in blocks.cells({"cells": ["resistor_pair", "weight_dac"]})] == \
+        ["weight_dac", "resistor_pair"]
 
 
 @pytest.mark.parametrize("sizes, message", [

@@ -68,8 +68,13 @@ def test_built_schematic_is_the_current_one(kit_name, name, block):
     assert path.read_text() == block.schematic_view(load_kit(kit_name), load_sizes(kit_name), name)
 
 
-def test_built_pairs_are_common_centroid(sky130):
+@pytest.mark.parametrize("kit_name", KITS)
+def test_built_pairs_are_common_centroid_and_wired(kit_name):
+    kit = load_kit(kit_name)
+    nets = {key: set(value.values()) for key, value in cross_quad_pair.DEVICE_NETS.items()}
     for name in cross_quad_pair.CELLS:
-        path, _, _ = built("sky130", name)
-        result = centroid.check_gds(path, name, sky130)
+        path, layout, cell = built(kit_name, name)
+        result = centroid.check_gds(path, name, kit)
         assert result.ok, centroid.report(result)
+        rail = cross_quad_pair.FLAVOURS[name].rail_net
+        assert wiring.check(layout, cell, kit, nets, set(), {rail}) == []

@@ -11,16 +11,18 @@ import pytest
 from nagphasecells.blocks import cross_quad_pair
 from nagphasecells.checks import centroid, wiring
 from nagphasecells.layout.device_grid import DUMMY_GROUP, GROUP_PROPERTY
-from nagphasecells.sizes import SizeError
+from nagphasecells.kits import load_kit
+from nagphasecells.sizes import SizeError, load_sizes
 
 from conftest import flat_region
 
 NMOS, PMOS = cross_quad_pair.CELLS
 
 
-@pytest.fixture(scope="module")
-def pairs(sky130, sky130_sizes):
-    return {cell: cross_quad_pair.draw(sky130, sky130_sizes, cell) for cell in cross_quad_pair.CELLS}
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def pairs(request):
+    kit, sizes = load_kit(request.param), load_sizes(request.param)
+    return {cell: cross_quad_pair.draw(kit, sizes, cell) for cell in cross_quad_pair.CELLS}
 
 
 def measure(drawing, grid):
@@ -146,23 +148,23 @@ def test_both_halves_of_a_device_have_equal_straps(pairs, cell):
 # ----------------------------------------------------------------------
 # Wells and rings
 # ----------------------------------------------------------------------
-def test_pmos_pair_sits_in_one_well_inside_two_rings(sky130, pairs):
+def test_pmos_pair_sits_in_one_well_inside_two_rings(pairs):
     drawing, grid = pairs[PMOS]
+    kit = drawing.kit
     nwell = flat_region(drawing, grid.cell, "nwell").merged()
-    pdiff = flat_region(drawing, grid.cell, "diff")
+    p_implant = flat_region(drawing, grid.cell, kit.mos_kind("pmos").implant)
+    gates = flat_region(drawing, grid.cell, "diff") & flat_region(drawing, grid.cell, "poly")
     assert nwell.count() == 1
-    enclosure = sky130.rule("nwell_pdiff_enclosure")
-    assert (pdiff.sized(enclosure) - nwell).is_empty()
+    assert (gates.sized(kit.rule("nwell_pdiff_enclosure")) - nwell).is_empty()
 
-    tap = flat_region(drawing, grid.cell, "tap")
-    ptap = (tap & flat_region(drawing, grid.cell, "psdm")).merged()
-    ntap = (tap & flat_region(drawing, grid.cell, "nsdm")).merged()
-    assert (ptap & nwell).is_empty()
-    assert (ntap - nwell).is_empty()
+    tap = flat_region(drawing, grid.cell, "tap") - flat_region(drawing, grid.cell, "poly")
+    ptap = (tap & flat_region(drawing, grid.cell, kit.tap_kind("substrate").implant) - nwell).merged()
+    ntap = ((tap & nwell) - p_implant).merged()
+    assert not ntap.is_empty()
     ring, well = ptap.bbox(), nwell.bbox()
     assert ptap.count() == 1
     assert ring.left < well.left and ring.bottom < well.bottom and ring.right > well.right and ring.top > well.top
-    assert nwell.separation_check(ptap, sky130.rule("nwell_ptap_space")).is_empty()
+    assert nwell.separation_check(ptap, kit.rule("nwell_ptap_space")).is_empty()
 
 
 def test_nmos_pair_has_no_well(pairs):

@@ -39,7 +39,7 @@ def test_width_for_one_milliampere_matches_hand_calculation():
     factor = math.exp(-0.9 / (2 * 8.617333262e-5) * (1 / 363.15 - 1 / 398.15))
     hand_um = 1e-3 / (2.8e-3 * factor)
     assert hand_um == pytest.approx(1.2642, abs=1e-4)
-    assert needed_width(kit, "metal2", 1e-3) == 5 * math.ceil(hand_um * 1000 / 5)
+    assert needed_width(kit, "metal2", 1e-3) == 10 * math.ceil(hand_um * 1000 / 10)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])

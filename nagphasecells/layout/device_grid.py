@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from .contacts import contacted_tap
 from .drawing import DrawingError
-from .mos import default_gate_row, draw_mos
+from .mos import default_gate_row, draw_mos, implant_enclosure
 from .router import Connection, Pin, Plan
 
 DUMMY = "."
@@ -272,8 +272,9 @@ def _draw_rows(drawing, cell, frame, spec):
             drawing.box(cell, tap.implant, inner[0], tap_box[1] - implant, inner[2], tap_box[3] + implant)
 
         if device_implant:
-            drawing.box(cell, device_implant, -implant, y0 + frame.diff_bottom - implant,
-                        frame.array_right + implant, y0 + frame.diff_bottom + frame.tallest + implant)
+            margin = implant_enclosure(kit)
+            drawing.box(cell, device_implant, -margin, y0 + frame.diff_bottom - margin,
+                        frame.array_right + margin, y0 + frame.diff_bottom + frame.tallest + margin)
 
         for net_index, net in enumerate(frame.row_nets[row_index]):
             track_y[(row_index, net)] = y0 + frame.channel_bottom + net_index * TRACK_PITCH + TRACK_WIDTH // 2

@@ -73,32 +73,33 @@ def fit_cuts(length, size, space):
     return 1 + (length - size) // (size + space)
 
 
-def cut_array(drawing, cell, key, region, size, space, enclose_x, enclose_y):
-    """Fill a region with square cuts at the rule spacing, centred on the grid.
+def cut_array(drawing, cell, key, region, size, space, enclose_x, enclose_y, height=None):
+    """Fill a region with cuts at the rule spacing, centred on the grid.
 
-    Returns the cut boxes. Raises when not one cut fits, because a contact
-    that silently disappears leaves an open that only LVS would find.
+    Cuts are square unless a height is given. Returns the cut boxes. Raises
+    when not one cut fits, because a contact that silently disappears
+    leaves an open that only LVS would find.
     """
+    height = height or size
     left, bottom, right, top = region
     inner_left, inner_right = left + enclose_x, right - enclose_x
     inner_bottom, inner_top = bottom + enclose_y, top - enclose_y
     columns = fit_cuts(inner_right - inner_left, size, space)
-    rows = fit_cuts(inner_top - inner_bottom, size, space)
+    rows = fit_cuts(inner_top - inner_bottom, height, space)
     if columns < 1 or rows < 1:
         raise DrawingError(f"no {key} cut fits in {region} with enclosure {enclose_x}/{enclose_y} nm")
 
-    pitch = size + space
     used_x = columns * size + (columns - 1) * space
-    used_y = rows * size + (rows - 1) * space
+    used_y = rows * height + (rows - 1) * space
     start_x = inner_left + drawing.kit.snap_down((inner_right - inner_left - used_x) // 2)
     start_y = inner_bottom + drawing.kit.snap_down((inner_top - inner_bottom - used_y) // 2)
 
     boxes = []
     for row in range(rows):
         for column in range(columns):
-            x = start_x + column * pitch
-            y = start_y + row * pitch
-            boxes.append(drawing.box(cell, key, x, y, x + size, y + size))
+            x = start_x + column * (size + space)
+            y = start_y + row * (height + space)
+            boxes.append(drawing.box(cell, key, x, y, x + size, y + height))
     return boxes
 
 

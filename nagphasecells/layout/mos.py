@@ -38,6 +38,14 @@ def default_gate_row(kit, width):
     return width + clearance + GATE_ROW_MARGIN
 
 
+def implant_enclosure(kit):
+    """A device's implant around its diffusion, and around its gate where the kit asks for more."""
+    margin = kit.rule("implant_diff_enclosure")
+    if kit.has_rule("implant_gate_enclosure"):
+        margin = max(margin, kit.rule("implant_gate_enclosure"))
+    return margin
+
+
 def draw_mos(drawing, kind, width, length, fingers=1, gate_row_y=None):
     """Draw a MOS of a kit kind with its diffusion's lower-left corner at the origin.
 
@@ -78,7 +86,7 @@ def draw_mos(drawing, kind, width, length, fingers=1, gate_row_y=None):
     drawing.box(cell, "diff", 0, 0, diff_right, width)
     implant = None
     if device_kind.implant:
-        margin = rule("implant_diff_enclosure")
+        margin = implant_enclosure(kit)
         implant = drawing.box(cell, device_kind.implant, -margin, -margin, diff_right + margin, width + margin)
     well = None
     if device_kind.well:

@@ -25,8 +25,10 @@ class Pin:
 
 @dataclass
 class Connection:
+    """A net's pins; a net without a port is joined by one track between its pins."""
     net: str
     pins: list
+    port: bool = True
 
     @property
     def current_a(self):
@@ -75,10 +77,12 @@ def needed_width(kit, layer, current_a, cuts=()):
     least = kit.rule(f"{layer}_width")
     for cut in cuts:
         least = max(least, kit.rule(f"{cut}_size") + 2 * kit.rule(f"{layer}_{cut}_enclosure"))
-    if current_a <= 0:
-        return least
-    width_nm = math.ceil(current_a / kit.current_limit(layer) * 1000.0 - 1e-9)
-    return max(least, kit.snap_up(width_nm))
+    if current_a > 0:
+        least = max(least, math.ceil(current_a / kit.current_limit(layer) * 1000.0 - 1e-9))
+
+    # an even count of grid steps keeps a strap centred on its pin on the grid
+    step = 2 * kit.grid_nm
+    return -(-least // step) * step
 
 
 def needed_cuts(kit, cut, current_a):
@@ -132,6 +136,9 @@ def _plan_connection(kit, connection, plan, layers, via_up, routed):
     horizontal, vertical = layers["horizontal"], layers["vertical"]
     if not connection.pins:
         raise RouteError(f"net '{net}' has no pin to route")
+    if not connection.port:
+        _plan_internal(kit, connection, plan, layers, routed)
+        return
     if net not in plan.lanes:
         raise RouteError(f"net '{net}' has no trunk lane, so its pins cannot be reached")
 
@@ -146,9 +153,9 @@ def _plan_connection(kit, connection, plan, layers, via_up, routed):
     lane = plan.lanes[net]
     busiest = max(needed_cuts(kit, via_up, sum(pin.current_a for pin in pins)) for pins in rows.values())
     up_size = kit.rule(f"{via_up}_size")
-    crossing = busiest * up_size + (busiest - 1) * kit.rule(f"{via_up}_space") \
+    lane_cuts = busiest * up_size + (busiest - 1) * kit.rule(f"{via_up}_space") \
         + 2 * kit.rule(f"{vertical}_{via_up}_enclosure")
-    trunk_width = max(needed_width(kit, vertical, connection.current_a, [via_up]), kit.snap_up(crossing))
+    trunk_width = max(needed_width(kit, vertical, connection.current_a, [via_up]), kit.snap_up(lane_cuts))
     if trunk_width > plan.lane_room:
         raise RouteError(f"net '{net}' needs a {trunk_width} nm trunk for {connection.current_a * 1e6:.1f} uA, "
                          f"wider than its {plan.lane_room} nm lane")
@@ -167,8 +174,9 @@ def _plan_connection(kit, connection, plan, layers, via_up, routed):
             raise RouteError(f"net '{net}' needs a {width} nm track for {current * 1e6:.1f} uA, wider than "
                              f"the {plan.track_room} nm that the channel leaves")
         half = width // 2
-        right = kit.snap_up((trunk_left + trunk_right) // 2 + up_size // 2 + up_end)
-        track = (plan.start_x, y - half, right, y - half + width)
+        crossing = (trunk_left, y - half, trunk_right, y - half + width)
+        cuts = _cuts_at(kit, via_up, crossing, current, net)
+        track = (plan.start_x, y - half, kit.snap_up(max(cut[2] for cut in cuts) + up_end), y - half + width)
         routed.straps.append(Strap(net, horizontal, track, current))
         for pin in pins:
             if pin.box[0] < track[0] or pin.box[2] > trunk_left:
@@ -179,8 +187,7 @@ def _plan_connection(kit, connection, plan, layers, via_up, routed):
             except KitError as error:
                 raise RouteError(f"net '{net}': pin on {pin.layer} cannot be reached: {error}") from error
             routed.vias.append(ViaGroup(net, down, _cuts_at(kit, down, pin.box, pin.current_a, net), pin.current_a))
-        crossing = (trunk_left, track[1], trunk_right, track[3])
-        routed.vias.append(ViaGroup(net, via_up, _cuts_at(kit, via_up, crossing, current, net), current))
+        routed.vias.append(ViaGroup(net, via_up, cuts, current))
         lowest = track[1] if lowest is None else min(lowest, track[1])
 
     # trunk and port
@@ -188,6 +195,36 @@ def _plan_connection(kit, connection, plan, layers, via_up, routed):
     routed.straps.append(Strap(net, vertical, (trunk_left, bottom, trunk_right, plan.port_top),
                                connection.current_a))
     routed.ports[net] = (vertical, (trunk_left, plan.port_top - plan.port_size, trunk_right, plan.port_top))
+
+
+def _plan_internal(kit, connection, plan, layers, routed):
+    """One track between the pins of a net without a port, which must all sit in one row."""
+    net = connection.net
+    horizontal = layers["horizontal"]
+    rows = {(pin.box[1] + pin.box[3]) // 2 for pin in connection.pins}
+    if len(rows) != 1:
+        raise RouteError(f"net '{net}' has no port and its pins lie in {len(rows)} rows, so one track cannot "
+                         f"reach them")
+    y = rows.pop()
+    current = max(pin.current_a for pin in connection.pins)
+    try:
+        downs = sorted({kit.cut_between(pin.layer, horizontal) for pin in connection.pins
+                        if pin.layer in layers["pins"]})
+    except KitError as error:
+        raise RouteError(f"net '{net}': a pin cannot be reached: {error}") from error
+    width = needed_width(kit, horizontal, current, downs)
+    if width > plan.track_room:
+        raise RouteError(f"net '{net}' needs a {width} nm track for {current * 1e6:.1f} uA, wider than "
+                         f"the {plan.track_room} nm that the channel leaves")
+    left = min(pin.box[0] for pin in connection.pins)
+    right = max(pin.box[2] for pin in connection.pins)
+    half = width // 2
+    routed.straps.append(Strap(net, horizontal, (left, y - half, right, y - half + width), current))
+    for pin in connection.pins:
+        if pin.layer not in layers["pins"]:
+            raise RouteError(f"net '{net}': pin on {pin.layer}, which the kit table does not route from")
+        down = kit.cut_between(pin.layer, horizontal)
+        routed.vias.append(ViaGroup(net, down, _cuts_at(kit, down, pin.box, pin.current_a, net), pin.current_a))
 
 
 def _cuts_at(kit, cut, box, current_a, net):

@@ -20,6 +20,8 @@ The cells built so far are listed in the following table.
 | weight_dac | SG13G2 | the same array in sg13_lv_nmos, units of two fingers | DRC, LVS, extraction and the tail-mismatch row pass in sign-off (doc/weight_dac.rst, section 4) |
 | cross_quad_nmos | SKY130 | the core's NMOS pair, two devices of four segments each in two rows (ABBA over BAAB), dummies at the row ends, shared source, in a substrate ring | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 | cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
+| cross_quad_nmos, cross_quad_pmos | SG13G2 | the same pairs at the SG13G2 core pair's size | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst, section 4) |
+| resistor_pair | SKY130, SG13G2 | two 2 kOhm (SKY130) or 1.56 kOhm (SG13G2) poly resistors of two segments each, interdigitated with dummies, series straps by the router, in a substrate ring | DRC, LVS and extraction pass in sign-off, and the own value and match check passes (doc/resistor_pair.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
 codes the noise and mismatch rules of the group's lecture notes and reads
@@ -49,6 +51,9 @@ metal on every built cell, and exit non-zero when a rule fails.
 `python -m nagphasecells check-current-density --kit sky130` holds every
 strap and via that the strap router drew to the kit's current limits at
 125 C (doc/router.rst).
+`python -m nagphasecells check-resistors --kit sky130` compares the
+resistor pair in the netlist that `signoff extract` writes with its
+schematic and the two resistors with each other (doc/resistor_pair.rst).
 `.ci/run` installs, builds, runs `make check`, prints the time of each step
 and then prints `signoff/pending`.
 
