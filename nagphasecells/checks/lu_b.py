@@ -9,9 +9,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import CheckError
+from . import CheckError, built_gds, checked_kit
 from .rings import place, plural, read_cell, refuse_layers
-from ..kits import KitError, load_kit
+from ..kits import KitError
 
 ROOT_FOLDER = Path(__file__).resolve().parent.parent.parent
 RULE        = "ptap_reach"
@@ -195,18 +195,9 @@ def read_gds(path):
 
 
 def run(kit_name, build_folder):
-    try:
-        kit = load_kit(kit_name)
-    except KitError as error:
-        raise CheckError(str(error)) from error
+    kit = checked_kit(kit_name)
     reach_of(kit)
-
-    build_folder = Path(build_folder)
-    if not build_folder.is_dir():
-        raise CheckError(f"no build folder {build_folder}")
-    paths = sorted(build_folder.glob("*.gds"))
-    if not paths:
-        raise CheckError(f"no GDS in {build_folder}")
+    paths = built_gds(build_folder)
 
     faults = []
     worst = (0.0, None)

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import CheckError
+from . import CheckError, built_gds, checked_kit
 from .lu_b import read_gds
 from .rings import place, plural, refuse_layers
-from ..kits import KitError, load_kit
+from ..kits import KitError
 
 ROOT_FOLDER = Path(__file__).resolve().parent.parent.parent
 FIELDS      = ("layer", "width_um", "run_um", "space_um", "cite")
@@ -177,18 +177,9 @@ def check_cell(layout, cell, kit):
 # Built cells of a kit
 # ----------------------------------------------------------------------
 def run(kit_name, build_folder):
-    try:
-        kit = load_kit(kit_name)
-    except KitError as error:
-        raise CheckError(str(error)) from error
+    kit = checked_kit(kit_name)
     rules = wide_rules(kit)
-
-    build_folder = Path(build_folder)
-    if not build_folder.is_dir():
-        raise CheckError(f"no build folder {build_folder}")
-    paths = sorted(build_folder.glob("*.gds"))
-    if not paths:
-        raise CheckError(f"no GDS in {build_folder}")
+    paths = built_gds(build_folder)
 
     faults = []
     closest = None
