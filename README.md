@@ -76,23 +76,26 @@ substitute package is used.
 
 CI must end within 60 minutes. The measured times of `.ci/run` on a clean
 clone with an empty HOME are given in the following table, in seconds,
-with only the SKY130 weight DAC built. Both columns are runs of the code of
-this revision before this table was written; the 2-core column is pinned
-to two cores with `taskset -c 0,1`.
+with four cells built on each kit (weight DAC, two cross-quad pairs and the
+resistor pair). Both columns are runs of the code of this revision before
+this table was written; the 2-core column is pinned to two cores with
+`taskset -c 0,1` and runs `signoff run -j 2`.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
-| Install (venv and pip) | 23 | 23 |
-| Build | 0 | 0 |
-| pytest | 14 | 12 |
-| `signoff run signoff/interpolator_sky130.toml` | 15 | 53 |
-| Total | 53 | 90 |
+| Install (venv and pip) | 19 | 21 |
+| Build | 1 | 1 |
+| pytest | 26 | 21 |
+| `signoff run signoff/interpolator_sky130.toml` | 23 | 48 |
+| `signoff run signoff/interpolator_sg13g2.toml` | 32 | 71 |
+| Total | 102 | 163 |
 
-The spec check (the tail bench at six corners with 40 samples each) takes
-most of the sign-off time. About 13 s of pytest is one test that runs a
-study deck three times to show that a seed repeats its draws. The sizing
-studies (`make study`) are not part of CI; from an empty `build/study`
-folder they took 160 s on 8 cores.
+The spec check (the tail bench at six corners with 40 samples each) and
+the three planted faults take most of the sign-off time. Of pytest, about
+13 s is one test that runs a study deck three times to show that a seed
+repeats its draws, and a few seconds go to `signoff extract` of the two
+resistor pairs. The sizing studies (`make study`) are not part of CI; from
+an empty `build/study` folder they took 160 s on 8 cores.
 
 ## 5 Repository
 
