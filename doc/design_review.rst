@@ -250,8 +250,10 @@ In the Status column, the two interpolator block rows are
      - Pytest cases draw the SKY130 weight DAC with a half-width b0 unit
        and check that it lies on the grid, that its straps reach their
        track and rail, and that every metal above met1 is unchanged. The
-       sign-off command's DRC, LVS and extraction passed on that build once,
-       outside CI. The fault run is not built yet
+       sign-off command's DRC, LVS and extraction passed on that build, and
+       on the SG13G2 weight DAC with b0 at 6.22 um (the nearest width that
+       splits into two fingers on the grid), in one run each on a copy of
+       this revision, outside CI. The fault run is not built yet
        (``nagphasecells:fault:unit_half_width``).
    * - R14
      - With large pairs (W = 16 um, L = 0.15 um) the starved Q pair's tail

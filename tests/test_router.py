@@ -136,3 +136,19 @@ def test_current_too_large_for_the_channel_is_refused():
     kit = load_kit("sky130")
     with pytest.raises(RouteError, match="wider than"):
         routed(kit, [Connection("a", [pin_at(1000, 3000, 5e-3)])])
+
+
+def test_net_without_a_port_is_one_track_between_its_pins():
+    kit = load_kit("sky130")
+    drawing, cell, result = routed(kit, [Connection("mid", [pin_at(1000, 3000, 20e-6), pin_at(5000, 3000, 20e-6)],
+                                                    port=False)])
+    assert [strap.layer for strap in result.straps] == ["metal2"]
+    track = result.straps[0]
+    assert (track.box[0], track.box[2]) == (1000, 5290) and track.current_a == pytest.approx(20e-6)
+    assert "mid" not in result.ports and region(drawing, cell, "via2").is_empty()
+
+
+def test_net_without_a_port_across_two_rows_is_refused():
+    kit = load_kit("sky130")
+    with pytest.raises(RouteError, match="no port and its pins lie in 2 rows"):
+        routed(kit, [Connection("mid", [pin_at(1000, 3000), pin_at(5000, 4000)], port=False)])
