@@ -217,6 +217,11 @@ class Kit:
                                     * (1.0 / rated_k - 1.0 / held_k))
         return values
 
+    def current_limit_unit(self, layer):
+        """The unit of a layer's current limit: mA/um for a metal, mA for a cut."""
+        self.current_limit(layer)
+        return self._section("current_density")["limits"][layer]["unit"]
+
     def current_limit(self, layer):
         """Allowed DC current at the held temperature: A per um of width on a metal, A per cut on a cut."""
         limits = self._section("current_density").get("limits")

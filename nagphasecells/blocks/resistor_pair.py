@@ -10,7 +10,7 @@ from ..kits import KitError
 from ..layout import Drawing, draw_ring
 from ..layout.device_grid import label_ring
 from ..layout.resistor import draw_resistor
-from ..layout.router import Connection, Pin, Plan, route
+from ..layout.router import Connection, Pin, Plan, pin_landing, route
 from ..sizes import SizeError, length_nm, section
 
 CELL = "resistor_pair"
@@ -95,8 +95,7 @@ def draw(kit, sizes, placement=PLACEMENT):
     segment = draw_resistor(drawing, pair.width, pair.segment_length)
     rule = kit.rule
     pitch = pair.width + rule("resistor_gap")
-    via1 = rule("via1_size")
-    landing = via1 + 2 * rule("metal1_via1_enclosure_one")
+    landing = pin_landing(kit)
 
     # segments and their straps to the channels
     bottom_pad, top_pad = segment.pads["bottom"], segment.pads["top"]

@@ -11,9 +11,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import CheckError
+from . import CheckError, checked_kit
 from .rings import place, plural, read_cell
-from ..kits import KitError, load_kit
+from ..kits import KitError
 
 ROOT_FOLDER = Path(__file__).resolve().parent.parent.parent
 FIELDS      = {"strap": ("net", "layer", "box_nm", "current_ua"),
@@ -85,10 +85,9 @@ def read_entry(path, cell_name, kit, kind, number, entry):
     # layer and its limit
     try:
         kit.layer(layer)
-        kit.current_limit(layer)
+        unit = kit.current_limit_unit(layer)
     except KitError as error:
         raise CheckError(f"{cell_name}: {kind} on {layer}: {error}") from error
-    unit = kit.table["current_density"]["limits"][layer]["unit"]
     if unit != UNITS[kind]:
         raise CheckError(f"{label}: the kit limits {layer} in {unit}, but a {kind} needs a limit in {UNITS[kind]}")
     return Entry(kind, net, layer, tuple(tuple(box) for box in boxes), current_ua * 1e-6)
@@ -212,10 +211,7 @@ def check_cell(table, layout, cell, kit):
 # Built cells of a kit
 # ----------------------------------------------------------------------
 def run(kit_name, build_folder):
-    try:
-        kit = load_kit(kit_name)
-    except KitError as error:
-        raise CheckError(str(error)) from error
+    kit = checked_kit(kit_name)
 
     build_folder = Path(build_folder)
     gds_folder = build_folder / "gds"

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import CheckError
-from ..kits import KitError, load_kit
+from . import CheckError, checked_kit
+from ..kits import KitError
 
 ROOT_FOLDER = Path(__file__).resolve().parent.parent.parent
 GDS_HEADER  = b"\x00\x06\x00\x02"
@@ -253,10 +253,7 @@ def read_cell(path, name):
 
 
 def run(kit_name, build_folder, list_path):
-    try:
-        kit = load_kit(kit_name)
-    except KitError as error:
-        raise CheckError(str(error)) from error
+    kit = checked_kit(kit_name)
     listed = load_ring_list(list_path, kit)
 
     build_folder = Path(build_folder)

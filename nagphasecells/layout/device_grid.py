@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from .contacts import contacted_tap
 from .drawing import DrawingError
 from .mos import default_gate_row, draw_mos, implant_enclosure
-from .router import Connection, Pin, Plan
+from .router import Connection, Pin, Plan, pin_landing
 
 DUMMY = "."
 
@@ -286,9 +286,7 @@ def _draw_rows(drawing, cell, frame, spec):
 # ----------------------------------------------------------------------
 def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
     kit = drawing.kit
-    rule = kit.rule
-    met1_enclosure = rule("metal1_via1_enclosure_one")
-    via1 = rule("via1_size")
+    landing = pin_landing(kit)
     strap_half = (reference.terminals["S"][0][2] - reference.terminals["S"][0][0]) // 2
 
     # widths are consumed in slot order, bottom row first
@@ -327,11 +325,10 @@ def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
                         continue
                     centre = x0 + (terminal[0] + terminal[2]) // 2
                     y_track = track_y[(row_index, net_name)]
-                    top = y_track + via1 // 2 + met1_enclosure
+                    top = y_track + landing // 2
                     drawing.box(cell, "metal1", centre - strap_half, y_device + terminal[1], centre + strap_half, top)
                     pins.append(PinSite(net=net_name, group=key, terminal=kind,
-                                        box=(centre - strap_half, y_track - via1 // 2 - met1_enclosure,
-                                             centre + strap_half, top)))
+                                        box=(centre - strap_half, top - landing, centre + strap_half, top)))
 
             gates = [(x0 + g[0], y_device + g[1], x0 + g[2], y_device + g[3]) for g in mos.gates]
             devices.append(PlacedDevice(name=f"{group_name}_{serial[group_name] - 1}", group=group_name, net=net,

@@ -85,6 +85,12 @@ def needed_width(kit, layer, current_a, cuts=()):
     return -(-least // step) * step
 
 
+def pin_landing(kit, layer="metal1"):
+    """Height of a pin that lands one cut up to the horizontal layer, with the cut's end enclosure."""
+    cut = kit.cut_between(layer, kit.routing()["horizontal"])
+    return kit.rule(f"{cut}_size") + 2 * kit.rule(f"{layer}_{cut}_enclosure_one")
+
+
 def needed_cuts(kit, cut, current_a):
     if current_a <= 0:
         return 1
