@@ -77,9 +77,10 @@ substitute package is used.
 CI must end within 60 minutes. The measured times of `.ci/run` on a clean
 clone with an empty HOME are given in the following table, in seconds,
 with four cells built on each kit (weight DAC, two cross-quad pairs and the
-resistor pair). Both columns are runs of the code of this revision before
-this table was written; the 2-core column is pinned to two cores with
-`taskset -c 0,1` and runs `signoff run -j 2`.
+resistor pair). Both columns are runs made before this table was written,
+on a revision whose layouts, netlists and benches equal this one's; the
+2-core column is pinned to two cores with `taskset -c 0,1` and runs
+`signoff run -j 2`.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
