@@ -157,9 +157,10 @@ drawings.
      - Holds in both cells
    * - Ring continuity
      - Each ring that ``rings/sky130.toml`` lists is one closed loop of tap
-       around every gate, with li and met1 closed over it and every point
-       within 1 um of a licon and of an mcon; a well ring is required in
-       every n-well, around the gates in that well
+       around every device (a MOS gate or a resistor body), with li and
+       met1 closed over it and every point within 1 um of a licon and of an
+       mcon; a well ring is required in every n-well, around the devices in
+       that well, and a ring that encloses no device fails
      - Both rings of the PMOS pair and the NMOS pair's ring hold
 
 The centroid check fails a placement with A and B shifted one and a half
@@ -170,11 +171,16 @@ pitch off the centre and passes. The test for it is kept as a listed miss
 
 The ring-continuity rule also runs as ``python -m nagphasecells
 check-rings --kit sky130``, which exits non-zero and names cell and ring
-when a ring fails. Its pytest cases are a ring removed, a gap of one grid
+when a ring fails. Where a ring is open, the fault names the hole that holds
+the most devices. Its pytest cases are a ring removed, a gap of one grid
 step in the tap and in met1 alone, cuts missing along one side beyond the
 reach (and a case just inside it), a device outside its ring, rails joined
-to the ring, a second n-well without its ring, a cell missing from the list,
-a listed cell with no layout, and a missing or garbled list or GDS. The
+to the ring, two holes holding two devices and one in both orders, a ring
+around no device, a resistor body inside and outside a ring, a second
+n-well without its ring, a cell missing from the list, a listed cell with
+no layout, and a missing or garbled list or GDS. The built resistor pair of
+each kit with its resistors removed, and with every layer but its ring's
+removed, fails with no device to enclose. The
 sign-off configuration plants two faults that these cells share with the
 weight DAC, and the sign-off run of this section caught both. In
 ``guard_ring_removed`` the weight DAC is drawn without its substrate ring,

@@ -265,10 +265,13 @@ extraction passed in the same run. No SG13_dev PCell is used.
 Two own checks run in pytest on the built layout, the one that the sign-off
 command judges. The centroid check takes the drawn gates of each weight
 group, weighted by gate area, and requires the centroid to lie within one
-column pitch and one row pitch of the centre of all the array's gates. Its
-cases are a group shifted by exactly one pitch (passes), by one pitch and one
-grid step (fails), a vertical shift past one row pitch (fails), and two
-groups shifted in both orders, where the worse must be named. The results on
+column pitch and one row pitch of the centre of all the array's gates. The
+pitches are the grid's design pitches, which the generator writes on every
+instance, so a moved instance does not change the ruler. Its cases are a
+group shifted by one grid step (passes), by exactly one pitch (passes), by
+one pitch and one grid step (fails at about 1.001 pitch), a vertical shift
+past one row pitch (fails), two groups shifted in both orders, where the
+worse must be named, and a missing, garbled or mixed design pitch (fails). The results on
 the built cell are b0 at -0.5 and F at +0.5 column pitch, and every other
 group at zero.
 
@@ -283,7 +286,7 @@ Both checks run on the built cells of both kits.
 
 The ring-continuity rule holds each built cell to its entry in
 ``rings/sky130.toml`` or ``rings/sg13g2.toml``: one substrate ring, closed
-around every gate, with the conductors up to metal1 closed over it and
+around every device, with the conductors up to metal1 closed over it and
 contacts all round (the cross-quad pair datasheet, section 3, gives the
 rule and its cases). Two planted faults of each sign-off configuration act
 on this cell. In ``guard_ring_removed`` the weight DAC is drawn without its

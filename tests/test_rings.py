@@ -155,14 +155,14 @@ def test_one_grid_step_gap_in_tap_fails(sky130):
     shapes = substrate_guarded(sky130)
     shapes["tap"] -= db.Region(db.Box(2990, 0, 3420, sky130.grid_nm))
     assert faults_of(sky130, shapes) == [
-        f"{CELL}: substrate ring: not one closed loop around every gate (2 of 2 gates outside)"]
+        f"{CELL}: substrate ring: not one closed loop around every device (2 of 2 devices outside, no hole)"]
 
 
 def test_one_grid_step_gap_in_met1_fails(sky130):
     shapes = substrate_guarded(sky130)
     shapes["metal1"] -= db.Region(db.Box(2990, 0, 3420, sky130.grid_nm))
     assert faults_of(sky130, shapes) == [
-        f"{CELL}: substrate ring: metal1 not one closed loop over the ring (2 of 2 gates outside)"]
+        f"{CELL}: substrate ring: metal1 not one closed loop over the ring (2 of 2 devices outside, no hole)"]
 
 
 def test_side_without_cuts_fails(sky130):
@@ -195,16 +195,64 @@ def test_device_outside_ring_fails(sky130):
     shapes = substrate_guarded(sky130)
     draw_gate(shapes, sky130.mos_kind("nmos").implant, 5000, 0)
     assert faults_of(sky130, shapes) == [
-        f"{CELL}: substrate ring: not one closed loop around every gate (1 of 3 gates outside)"]
+        f"{CELL}: substrate ring: not one closed loop around every device (1 of 3 devices outside, "
+        f"best hole at (-3.000, -3.000; 3.000, 3.000) um holds 2)"]
+
+
+def join_rail(kit, shapes, y):
+    rail = db.Box(-3000, y - 200, 3000, y + 200)
+    add(shapes, "tap", rail)
+    add(shapes, kit.tap_kind("substrate").implant, rail.enlarged(IMPLANT, IMPLANT))
 
 
 def test_rail_joined_to_ring_splits_its_hole_and_fails(sky130):
     shapes = substrate_guarded(sky130)
-    rail = db.Box(-3000, -200, 3000, 200)
-    add(shapes, "tap", rail)
-    add(shapes, sky130.tap_kind("substrate").implant, rail.enlarged(IMPLANT, IMPLANT))
+    join_rail(sky130, shapes, 0)
     assert faults_of(sky130, shapes) == [
-        f"{CELL}: substrate ring: not one closed loop around every gate (1 of 2 gates outside)"]
+        f"{CELL}: substrate ring: not one closed loop around every device (1 of 2 devices outside, "
+        f"best hole at (-3.000, -3.000; 3.000, -0.200) um holds 1)"]
+
+
+@pytest.mark.parametrize("crowded", ["bottom", "top"])
+def test_best_hole_is_the_fuller_in_either_order(sky130, crowded):
+    # a rail splits the ring into two holes, one with two gates and one with one
+    shapes = {}
+    nmos = sky130.mos_kind("nmos").implant
+    draw_ring(shapes, sky130.tap_kind("substrate").implant, (-3000, -3000, 3000, 3000))
+    join_rail(sky130, shapes, 1200 if crowded == "bottom" else -1200)
+    crowded_y, lone_y = (-1800, 2100) if crowded == "bottom" else (1800, -2100)
+    for x in (-1500, 1500):
+        draw_gate(shapes, nmos, x, crowded_y)
+    draw_gate(shapes, nmos, 0, lone_y)
+    hole = "(-3.000, -3.000; 3.000, 1.000)" if crowded == "bottom" else "(-3.000, -1.000; 3.000, 3.000)"
+    assert faults_of(sky130, shapes) == [
+        f"{CELL}: substrate ring: not one closed loop around every device (1 of 3 devices outside, "
+        f"best hole at {hole} um holds 2)"]
+
+
+def test_ring_around_nothing_fails(sky130):
+    shapes = substrate_guarded(sky130)
+    del shapes["diff"]
+    assert faults_of(sky130, shapes) == [f"{CELL}: substrate ring: no device to enclose"]
+
+
+def draw_resistor_body(shapes, kit, x, y):
+    mark = kit.resistor().body_marks[0][0]
+    add(shapes, "poly", db.Box(x - 175, y - 1500, x + 175, y + 1500))
+    add(shapes, mark, db.Box(x - 175, y - 1000, x + 175, y + 1000))
+
+
+def test_resistor_body_counts_as_a_device(sky130):
+    shapes = substrate_guarded(sky130)
+    for key in ("diff", "poly"):
+        del shapes[key]
+    draw_resistor_body(shapes, sky130, 0, 0)
+    assert faults_of(sky130, shapes) == []
+
+    draw_resistor_body(shapes, sky130, 5000, 0)
+    assert faults_of(sky130, shapes) == [
+        f"{CELL}: substrate ring: not one closed loop around every device (1 of 2 devices outside, "
+        f"best hole at (-3.000, -3.000; 3.000, 3.000) um holds 1)"]
 
 
 def test_well_ring_around_pmos_passes(sky130):
@@ -342,3 +390,39 @@ def test_built_cells_have_their_rings(kit_name):
     if not folder.is_dir():
         pytest.fail(f"{folder} is missing: run 'make build' first")
     assert rings.check_kit(kit_name, folder, ROOT / "rings" / f"{kit_name}.toml") == []
+
+
+def built_resistor_pair(kit_name):
+    path = ROOT / "build" / kit_name / "gds" / "resistor_pair.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run 'make build' first")
+    return rings.read_cell(path, "resistor_pair")
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_built_resistor_pair_without_resistors_fails(kit_name):
+    kit = load_kit(kit_name)
+    layout, cell = built_resistor_pair(kit_name)
+    assert rings.check_cell(layout, cell, kit, ["substrate"], REACH) == []
+
+    for instance in list(cell.each_inst()):
+        if layout.cell(instance.cell_index).name.startswith("resistor_"):
+            instance.delete()
+    assert rings.check_cell(layout, cell, kit, ["substrate"], REACH) == [
+        "resistor_pair: substrate ring: no device to enclose"]
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_built_resistor_pair_with_only_its_ring_fails(kit_name):
+    kit = load_kit(kit_name)
+    layout, cell = built_resistor_pair(kit_name)
+    kept = {kit.layer(key) for key in ["tap", kit.tap_kind("substrate").implant]
+            + [name for step in rings.contact_chain(kit) for name in step]}
+    for instance in list(cell.each_inst()):
+        instance.delete()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in kept:
+            cell.shapes(index).clear()
+    assert rings.check_cell(layout, cell, kit, ["substrate"], REACH) == [
+        "resistor_pair: substrate ring: no device to enclose"]

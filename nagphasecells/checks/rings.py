@@ -106,20 +106,33 @@ def reach_disk(radius):
     return db.Polygon(points)
 
 
-def enclosing_loop(region, gates):
-    """The polygon of a region that has one hole around all gates, and how many gates miss its best hole."""
-    total = gates.count()
-    best = -1
+def enclosing_loop(region, devices):
+    """The polygon of a region that has one hole around every device, or None with the best hole.
+
+    The best hole is the one that holds the most devices, returned as
+    (count, bounding box); it is None where the region has no hole.
+    """
+    total = devices.count()
+    best = None
 
     # Merge with minimum coherence, so that shapes that only kiss at a
     # corner stay apart and a ring closed at one point counts as open.
     for polygon in region.merged(True, 0).each():
         for hole in range(polygon.holes()):
-            inside = gates.inside(db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).count()
+            outline = db.Polygon(list(polygon.each_point_hole(hole)))
+            inside = devices.inside(db.Region(outline)).count()
             if inside == total:
-                return polygon, 0
-            best = max(best, inside)
-    return None, total - max(best, 0)
+                return polygon, None
+            if best is None or inside > best[0]:
+                best = (inside, outline.bbox())
+    return None, best
+
+
+def open_fault(label, what, best, total, dbu, where):
+    """A loop that misses devices, naming the hole that holds the most of them."""
+    held = 0 if best is None else best[0]
+    hole = "no hole" if best is None else f"best hole at {place(best[1], dbu)} holds {held}"
+    return (f"{label}: {what} ({total - held} of {plural(total, 'device')} outside, {hole}){where}")
 
 
 def plural(count, word):
@@ -134,22 +147,26 @@ def place(box, dbu):
 # ----------------------------------------------------------------------
 # One ring
 # ----------------------------------------------------------------------
-def ring_faults(label, where, tap, gates, layers, chain, reach, dbu):
+def ring_faults(label, where, tap, devices, layers, chain, reach, dbu):
     if tap.is_empty():
         return [f"{label}: missing{where}"]
 
-    total = gates.count()
-    ring, outside = enclosing_loop(tap, gates)
+    # a ring around nothing proves nothing
+    total = devices.count()
+    if total == 0:
+        return [f"{label}: no device to enclose{where}"]
+
+    ring, best = enclosing_loop(tap, devices)
     if ring is None:
-        return [f"{label}: not one closed loop around every gate ({outside} of {total} gates outside){where}"]
+        return [open_fault(label, "not one closed loop around every device", best, total, dbu, where)]
 
     faults = []
     footprint = db.Region(ring)
     for _, conductor in chain:
-        loop, outside = enclosing_loop(layers(conductor) & footprint, gates)
+        loop, best = enclosing_loop(layers(conductor) & footprint, devices)
         if loop is None:
-            faults.append(f"{label}: {conductor} not one closed loop over the ring "
-                          f"({outside} of {total} gates outside){where}")
+            faults.append(open_fault(label, f"{conductor} not one closed loop over the ring", best, total, dbu,
+                                     where))
 
     disk = reach_disk(reach)
     for cut, _ in chain:
@@ -166,7 +183,11 @@ def ring_faults(label, where, tap, gates, layers, chain, reach, dbu):
 # One cell
 # ----------------------------------------------------------------------
 def check_cell(layout, cell, kit, kinds, reach_nm):
-    """Faults of the listed ring kinds around the gates of a flattened cell; empty when every ring holds."""
+    """Faults of the listed ring kinds around the devices of a flattened cell; empty when every ring holds.
+
+    A device is a MOS gate (diffusion under poly) or a resistor body (poly
+    under the kit's first resistor body mark).
+    """
     if abs(layout.dbu - kit.dbu_um) > 1e-9:
         raise CheckError(f"{cell.name}: database unit {layout.dbu} um is not the kit's {kit.dbu_um} um")
     dbu = layout.dbu
@@ -184,7 +205,10 @@ def check_cell(layout, cell, kit, kinds, reach_nm):
         chain = contact_chain(kit)
         ring_kinds = [kit.tap_kind(kind) for kind in kinds]
         wells = {kit.tap_kind(name).well for name in kit.table.get("taps", {})} - {None}
-        gates = (layers("diff") & layers("poly")).merged()
+        devices = (layers("diff") & layers("poly")).merged()
+        if "resistor" in kit.table:
+            body_mark = kit.resistor().body_marks[0][0]
+            devices += (layers("poly") & layers(body_mark)).merged()
 
         # a kind with no implant layer is the tap that no other kind's implant covers
         def other_implants(kind):
@@ -205,7 +229,7 @@ def check_cell(layout, cell, kit, kinds, reach_nm):
             if kind.well is None:
                 for well in sorted(wells):
                     kind_tap -= layers(well)
-                faults += ring_faults(label, "", kind_tap, gates, layers, chain, reach, dbu)
+                faults += ring_faults(label, "", kind_tap, devices, layers, chain, reach, dbu)
                 continue
 
             # well kind, one ring in each well
@@ -216,7 +240,8 @@ def check_cell(layout, cell, kit, kinds, reach_nm):
             for polygon in well_polygons:
                 well = db.Region(polygon)
                 where = f" in the {kind.well} at {place(polygon.bbox(), dbu)}"
-                faults += ring_faults(label, where, kind_tap & well, gates.interacting(well), layers, chain, reach, dbu)
+                faults += ring_faults(label, where, kind_tap & well, devices.interacting(well), layers, chain, reach,
+                                      dbu)
         return faults
     except KitError as error:
         raise CheckError(f"{cell.name}: {error}") from error
@@ -298,5 +323,5 @@ def command(kit_name, build_folder=None, list_path=None):
     cells = listed["cells"]
     rings = sum(len(kinds) for kinds in cells.values())
     print(f"check-rings: {kit_name}: {plural(len(cells), 'cell')}, {plural(rings, 'ring')} "
-          f"closed and contacted around every gate")
+          f"closed and contacted around every device")
     return 0

@@ -38,13 +38,15 @@ Two commands serve every user of the repository:
     make          # installs the Python dependencies into .venv, builds every layout and netlist into build/
     make check    # runs pytest, then `signoff run` on each configuration in signoff/, whole
     make study    # reruns the sizing studies and rewrites studies/results (not part of check)
+    python studies/noise_lengths.py   # SKY130 channel noise against the rule over lengths (not part of check)
 
 `make check` fails when pytest fails or when either sign-off run fails.
 `python -m nagphasecells build --kit sky130` builds one kit into
 `build/sky130/` (GDS in `gds/`, schematic netlists in `netlist/`).
 `python -m nagphasecells check-rings --kit sky130` holds every built cell
 to the expected-ring list `rings/sky130.toml` and exits non-zero, naming
-cell and ring, when a ring is missing, open or does not enclose its gates.
+cell and ring, when a ring is missing, open, does not enclose its devices
+(MOS gates and resistor bodies) or encloses none.
 `python -m nagphasecells check-lu-b --kit sg13g2` and `check-wide-metal`
 measure the SG13G2 latch-up tie reach (LU.b) and the space beside wide
 metal on every built cell, and exit non-zero when a rule fails.
@@ -53,7 +55,9 @@ strap and via that the strap router drew to the kit's current limits at
 125 C (doc/router.rst).
 `python -m nagphasecells check-resistors --kit sky130` compares the
 resistor pair in the netlist that `signoff extract` writes with its
-schematic and the two resistors with each other (doc/resistor_pair.rst).
+schematic and the two resistors with each other, and fails on a netlist
+extracted for the other kit or from another build of the layout
+(doc/resistor_pair.rst).
 `.ci/run` installs, builds, runs `make check`, prints the time of each step
 and then prints `signoff/pending`.
 
@@ -111,4 +115,4 @@ an empty `build/study` folder they took 160 s on 8 cores.
 | studies/ | ngspice decks of the sizing studies, their runner and the committed results |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
-| tests/ | pytest; tests/cases holds the project's own inputs, tests/fixtures files from elsewhere, tests/faults the patches of the planted faults |
+| tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the patches of the planted faults; tests/fixtures is for files from elsewhere, and holds none yet, so it is not in the repository |
