@@ -24,10 +24,13 @@ kits.
 
 The router's input is a list of connections. Each names its net and its
 pins, and each pin gives its layer, its box and the DC current that flows
-through it. A track carries the current of the pins on it and a trunk the
-current of the whole net. The weight DAC and the cross-quad pairs build this
-list from the pins that the device grid leaves at the top of each strap,
-with the currents of the following table.
+through it. A pin may also name a branch, and pins of different branches
+never carry current at once. A track carries the current of its pins that
+name no branch plus the largest of its branches' sums, and a trunk does the
+same over the whole net. Each via group carries the current of its own pin
+or track. The weight DAC and the cross-quad pairs build this list from the
+pins that the device grid leaves at the top of each strap, with the currents
+of the following table.
 
 .. list-table::
    :header-rows: 1
@@ -41,13 +44,15 @@ with the currents of the following table.
      - the unit current, 10 uA (20 uA into a reference of two units),
        so ``out_b3`` carries 80 uA and ``out_b0`` 10 uA
    * - cross_quad_nmos, cross_quad_pmos
-     - each segment's drain, and device A's sources
+     - each segment's drain and source
      - a quarter of the peak current of 160 uA, 40 uA
 
-At the peak one device of a pair takes the whole current. The shared source
-is therefore sized for device A alone, because A and B never carry the peak
-at once and B's share of every source track equals A's. Gates carry no DC
-current, and their straps are drawn at the minimum.
+At the peak one device of a pair takes the whole current. Every pin of a
+pair names its device, A or B, as its branch. The via group of each source
+pin is therefore held at 40 uA, each source track and its crossing cuts at
+80 uA for the two segments of one device in its row, and the source trunk at
+160 uA. The weight DAC and the resistor pair name no branch. Gates carry no
+DC current, and their straps are drawn at the minimum.
 
 ---------------------------
 2  Widths, cuts and limits

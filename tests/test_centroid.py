@@ -8,7 +8,7 @@ import pytest
 
 from nagphasecells.blocks import weight_dac
 from nagphasecells.checks import CheckError, centroid
-from nagphasecells.layout.mirror_array import GROUP_PROPERTY
+from nagphasecells.layout.mirror_array import GROUP_PROPERTY, PITCH_PROPERTY
 
 
 def layers(drawing):
@@ -48,12 +48,26 @@ def test_shift_of_exactly_one_pitch_passes(sky130, sky130_sizes):
     assert by_group["b3"].ok and result.ok
 
 
+def test_shift_of_one_grid_step_passes(sky130, sky130_sizes):
+    drawing, array = fresh(sky130, sky130_sizes)
+    shift_group(drawing, array, "b3", sky130.grid_nm)
+    result, by_group = offsets(drawing, array)
+    assert result.ok
+    assert by_group["b3"].column_pitch_nm == array.column_pitch
+    assert by_group["b3"].excess == pytest.approx(sky130.grid_nm / array.column_pitch)
+
+
 def test_shift_of_one_pitch_and_one_grid_step_fails(sky130, sky130_sizes):
     drawing, array = fresh(sky130, sky130_sizes)
     shift_group(drawing, array, "b3", array.column_pitch + sky130.grid_nm)
     result, by_group = offsets(drawing, array)
     assert not by_group["b3"].ok and not result.ok
     assert result.worst.group == "b3"
+    assert by_group["b3"].column_pitch_nm == array.column_pitch
+
+    # the frame of all gates grows by the step where the group reaches the dummies, so the centre moves by half of it
+    step = sky130.grid_nm / array.column_pitch
+    assert result.worst.excess == pytest.approx(1 + step, abs=step)
 
 
 def test_vertical_shift_past_one_row_pitch_fails(sky130, sky130_sizes):
@@ -61,6 +75,8 @@ def test_vertical_shift_past_one_row_pitch_fails(sky130, sky130_sizes):
     shift_group(drawing, array, "b2", 0, array.row_pitch + sky130.grid_nm)
     result, _ = offsets(drawing, array)
     assert not result.ok and result.worst.group == "b2"
+    step = sky130.grid_nm / array.row_pitch
+    assert result.worst.excess == pytest.approx(1 + step, abs=step)
 
 
 @pytest.mark.parametrize("first, second", [("b1", "b2"), ("b2", "b1")])
@@ -108,3 +124,28 @@ def test_layout_without_groups_fails(tmp_path, sky130):
     layout.write(str(path))
     with pytest.raises(CheckError, match="no instance with a weight group"):
         centroid.check_gds(path, "weight_dac", sky130)
+
+
+@pytest.mark.parametrize("pitch, message", [
+    (None, "carries no design pitch"),
+    ("wide", "garbled design pitch"),
+    ("1000", "garbled design pitch"),
+    ("0 1000", "not positive"),
+], ids=["missing", "text", "one value", "zero"])
+def test_instance_without_a_usable_pitch_fails(sky130, sky130_sizes, pitch, message):
+    drawing, array = fresh(sky130, sky130_sizes)
+    instance = next(array.cell.each_inst())
+    if pitch is None:
+        instance.delete_property(PITCH_PROPERTY)
+    else:
+        instance.set_property(PITCH_PROPERTY, pitch)
+    with pytest.raises(CheckError, match=message):
+        offsets(drawing, array)
+
+
+def test_mixed_pitches_fail(sky130, sky130_sizes):
+    drawing, array = fresh(sky130, sky130_sizes)
+    instance = next(array.cell.each_inst())
+    instance.set_property(PITCH_PROPERTY, f"{array.column_pitch + sky130.grid_nm} {array.row_pitch}")
+    with pytest.raises(CheckError, match="mixes design pitches"):
+        offsets(drawing, array)

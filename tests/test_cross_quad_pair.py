@@ -8,8 +8,9 @@ import copy
 import klayout.db as db
 import pytest
 
+from nagphasecells.__main__ import strap_table
 from nagphasecells.blocks import cross_quad_pair
-from nagphasecells.checks import centroid, wiring
+from nagphasecells.checks import centroid, current_density, wiring
 from nagphasecells.layout.device_grid import DUMMY_GROUP, GROUP_PROPERTY
 from nagphasecells.kits import load_kit
 from nagphasecells.sizes import SizeError, load_sizes
@@ -143,6 +144,32 @@ def test_both_halves_of_a_device_have_equal_straps(pairs, cell):
         box = polygon.bbox()
         tracks.setdefault(box.bottom % grid.row_pitch, set()).add((box.left, box.right))
     assert all(len(extents) == 1 for extents in tracks.values())
+
+
+@pytest.mark.parametrize("cell", cross_quad_pair.CELLS)
+def test_strap_table_holds_every_source_pin_at_its_segment_current(pairs, cell, tmp_path):
+    drawing, grid = pairs[cell]
+    kit = drawing.kit
+    path = tmp_path / f"{cell}.toml"
+    path.write_text(strap_table(kit, cell, drawing))
+    table = current_density.load_table(path, cell, kit)
+    peak = cross_quad_pair.design(load_sizes(kit.name), cell).peak_current_a
+    segment = peak / cross_quad_pair.segments_per_device(cross_quad_pair.PLACEMENT)
+
+    # one via group on each source pin, A's and B's alike
+    horizontal = kit.routing()["horizontal"]
+    landing = kit.cut_between("metal1", horizontal)
+    sources = [site for site in grid.pins if site.net == "source"]
+    groups = [via for via in table["vias"] if via.net == "source" and via.layer == landing]
+    assert {site.group for site in sources} == {"A", "B"}
+    assert len(groups) == len(sources) == 8
+    assert all(via.current_a == pytest.approx(segment) for via in groups)
+
+    # each track and the trunk carry one device, not both
+    tracks = [strap for strap in table["straps"] if strap.net == "source" and strap.layer == horizontal]
+    trunks = [strap for strap in table["straps"] if strap.net == "source" and strap.layer != horizontal]
+    assert len(tracks) == 2 and all(strap.current_a == pytest.approx(2 * segment) for strap in tracks)
+    assert len(trunks) == 1 and trunks[0].current_a == pytest.approx(peak)
 
 
 # ----------------------------------------------------------------------

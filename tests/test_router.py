@@ -14,10 +14,21 @@ from nagphasecells.layout.router import Connection, Pin, Plan, RouteError, neede
 
 PLAN = Plan(start_x=0, lanes={"a": 10000, "b": 10800}, lane_room=500, track_room=300, port_top=20000,
             port_size=400)
+WIDE = Plan(start_x=0, lanes={"a": 10000}, lane_room=1000, track_room=600, port_top=20000, port_size=400)
 
 
-def pin_at(x, y, current_a=10e-6, layer="metal1"):
-    return Pin(layer, (x, y - 160, x + 290, y + 160), current_a)
+def pin_at(x, y, current_a=10e-6, layer="metal1", branch=None):
+    return Pin(layer, (x, y - 160, x + 290, y + 160), current_a, branch)
+
+
+def row_of_branches(y, branches):
+    """Pins side by side in one row, from (branch, [current per pin]) in the given order."""
+    currents = [(branch, current) for branch, amounts in branches for current in amounts]
+    return [pin_at(1000 + 1000 * index, y, current, branch=branch) for index, (branch, current) in enumerate(currents)]
+
+
+def by_layer(items, layer):
+    return [item for item in items if item.layer == layer]
 
 
 def routed(kit, connections, plan=PLAN):
@@ -85,6 +96,83 @@ def test_heavy_track_gets_more_crossing_cuts_and_a_wider_trunk():
     trunk = [strap for strap in result.straps if strap.layer == "metal3"][0]
     least = 2 * kit.rule("via2_size") + kit.rule("via2_space") + 2 * kit.rule("metal3_via2_enclosure")
     assert trunk.box[2] - trunk.box[0] >= least
+
+
+# ----------------------------------------------------------------------
+# Branches
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("larger", ["first", "last"])
+def test_track_and_trunk_carry_the_larger_of_two_branches(larger):
+    kit = load_kit("sky130")
+    limit = kit.current_limit("via2")
+    branches = [("A", [0.4 * limit] * 3), ("B", [0.45 * limit] * 2)]
+    if larger == "last":
+        branches.reverse()
+    drawing, cell, result = routed(kit, [Connection("a", row_of_branches(3000, branches))], WIDE)
+    current = 1.2 * limit
+
+    # track and its crossing cuts
+    [track] = by_layer(drawing.straps, "metal2")
+    assert track.current_a == pytest.approx(current)
+    assert track.box[3] - track.box[1] == needed_width(kit, "metal2", current, ["via1", "via2"])
+    [crossing] = by_layer(drawing.vias, "via2")
+    assert crossing.current_a == pytest.approx(current) and len(crossing.cuts) == 2
+    assert region(drawing, cell, "via2").count() == 2
+
+    # trunk
+    [trunk] = by_layer(drawing.straps, "metal3")
+    lane_cuts = 2 * kit.rule("via2_size") + kit.rule("via2_space") + 2 * kit.rule("metal3_via2_enclosure")
+    assert trunk.current_a == pytest.approx(current)
+    assert trunk.box[2] - trunk.box[0] == max(needed_width(kit, "metal3", current, ["via2"]), kit.snap_up(lane_cuts))
+    assert sorted(group.current_a for group in by_layer(drawing.vias, "via1")) == \
+        pytest.approx(sorted([0.4 * limit] * 3 + [0.45 * limit] * 2))
+
+
+@pytest.mark.parametrize("larger", ["first", "last"])
+@pytest.mark.parametrize("scale, cuts", [(1.0, 1), (1.001, 2)])
+def test_crossing_cuts_step_just_past_the_limit_of_the_larger_branch(larger, scale, cuts):
+    kit = load_kit("sky130")
+    limit = kit.current_limit("via2")
+    branches = [("A", [scale * limit / 2] * 2), ("B", [0.45 * limit] * 2)]
+    if larger == "last":
+        branches.reverse()
+    drawing, cell, result = routed(kit, [Connection("a", row_of_branches(3000, branches))], WIDE)
+    [crossing] = by_layer(result.vias, "via2")
+    assert len(crossing.cuts) == cuts and crossing.current_a == pytest.approx(scale * limit)
+
+
+@pytest.mark.parametrize("larger", ["first", "last"])
+def test_widths_set_by_current_follow_the_larger_branch(larger):
+    kit = load_kit("sg13g2")
+    branches = [("A", [100e-6]), ("B", [60e-6])]
+    if larger == "last":
+        branches.reverse()
+    pins = [pin for y in (3000, 5000, 7000) for pin in row_of_branches(y, branches)]
+    drawing, _, _ = routed(kit, [Connection("a", pins)], WIDE)
+    tracks = by_layer(drawing.straps, "metal2")
+    track_width = needed_width(kit, "metal2", 100e-6, ["via1", "via2"])
+    assert track_width < needed_width(kit, "metal2", 160e-6, ["via1", "via2"])
+    assert len(tracks) == 3
+    assert all(track.box[3] - track.box[1] == track_width and track.current_a == pytest.approx(100e-6)
+               for track in tracks)
+    [trunk] = by_layer(drawing.straps, "metal3")
+    trunk_width = needed_width(kit, "metal3", 300e-6, ["via2"])
+    assert trunk_width < needed_width(kit, "metal3", 480e-6, ["via2"])
+    assert trunk.box[2] - trunk.box[0] == trunk_width and trunk.current_a == pytest.approx(300e-6)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_trunk_sums_each_branch_over_its_rows_and_adds_pins_without_one(order):
+    kit = load_kit("sky130")
+    pins = row_of_branches(3000, [(None, [10e-6]), ("A", [30e-6]), ("B", [50e-6])]) \
+        + row_of_branches(5000, [("A", [30e-6])])
+    if order == "reversed":
+        pins.reverse()
+    _, _, result = routed(kit, [Connection("a", pins)], WIDE)
+    tracks = sorted(by_layer(result.straps, "metal2"), key=lambda strap: strap.box[1])
+    assert [track.current_a for track in tracks] == pytest.approx([60e-6, 30e-6])
+    [trunk] = by_layer(result.straps, "metal3")
+    assert trunk.current_a == pytest.approx(70e-6)
 
 
 # ----------------------------------------------------------------------

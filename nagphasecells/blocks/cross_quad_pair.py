@@ -104,11 +104,11 @@ def draw(kit, sizes, cell, placement=PLACEMENT):
     grid = draw_device_grid(drawing, cell, spec)
 
     # At the peak one device takes the whole current, a quarter in each
-    # segment. The shared source is sized for A alone, because A and B never
-    # carry it at once and B's share of every source track equals A's.
+    # segment. A and B are branches of the shared source, so each source
+    # track and the trunk are sized for the larger device, not for both.
     segment = pair.peak_current_a / segments
-    currents = {("A", "D"): segment, ("B", "D"): segment, ("A", "S"): segment}
-    routed = route(drawing, grid.cell, connections(grid, currents), grid.plan)
+    currents = {(key, terminal): segment for key in DEVICE_NETS for terminal in ("D", "S")}
+    routed = route(drawing, grid.cell, connections(grid, currents, branches=DEVICE_NETS), grid.plan)
     grid.ports.update(routed.ports)
 
     grid.ring = draw_ring(drawing, grid.cell, grid.inner, flavour.rail_tap)

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import CheckError
-from ..layout.mirror_array import DUMMY_GROUP, GROUP_PROPERTY
+from ..layout.mirror_array import DUMMY_GROUP, GROUP_PROPERTY, PITCH_PROPERTY
 
 
 @dataclass
@@ -43,12 +43,18 @@ class CentroidResult:
         return max(self.offsets, key=lambda offset: offset.excess)
 
 
-def _smallest_step(values):
-    ordered = sorted(set(values))
-    steps = [b - a for a, b in zip(ordered, ordered[1:]) if b > a]
-    if not steps:
-        raise CheckError("the array needs at least two columns and two rows to give a pitch")
-    return min(steps)
+def design_pitch(instance, child):
+    """Column and row pitch (nm) of the grid that an instance was placed on, from its pitch property."""
+    text = instance.property(PITCH_PROPERTY)
+    if text is None:
+        raise CheckError(f"instance of {child.name} carries no design pitch")
+    try:
+        column_pitch, row_pitch = (int(value) for value in str(text).split())
+    except ValueError as error:
+        raise CheckError(f"instance of {child.name} has a garbled design pitch '{text}'") from error
+    if column_pitch <= 0 or row_pitch <= 0:
+        raise CheckError(f"instance of {child.name} has a design pitch '{text}' that is not positive")
+    return column_pitch, row_pitch
 
 
 def measure(layout, cell, diff_layer, poly_layer):
@@ -56,10 +62,12 @@ def measure(layout, cell, diff_layer, poly_layer):
 
     Groups are read from the instances' group property and gates from the
     drawn diffusion and poly, so a unit of another width or a moved
-    instance shifts its group.
+    instance shifts its group. The pitches are the grid's own, which every
+    instance carries, because a moved instance must not change the ruler
+    that it is measured with.
     """
     gates_by_group = {}
-    origins_x, origins_y = [], []
+    pitches = set()
     everything = db.Region()
     for instance in cell.each_inst():
         group = instance.property(GROUP_PROPERTY)
@@ -72,16 +80,16 @@ def measure(layout, cell, diff_layer, poly_layer):
         if gates.is_empty():
             raise CheckError(f"instance of {child.name} in group {group} has no gate")
         gates_by_group.setdefault(str(group), []).append(gates)
-        origins_x.append(instance.trans.disp.x)
-        origins_y.append(instance.trans.disp.y)
+        pitches.add(design_pitch(instance, child))
         everything += gates
 
     units = {group: regions for group, regions in gates_by_group.items() if group != DUMMY_GROUP}
     if not units:
         raise CheckError(f"cell {cell.name} has no instance with a weight group")
 
-    column_pitch = _smallest_step(origins_x)
-    row_pitch = _smallest_step(origins_y)
+    if len(pitches) != 1:
+        raise CheckError(f"cell {cell.name} mixes design pitches {sorted(pitches)}")
+    column_pitch, row_pitch = pitches.pop()
     frame = everything.bbox()
     centre_x = (frame.left + frame.right) / 2.0
     centre_y = (frame.bottom + frame.top) / 2.0

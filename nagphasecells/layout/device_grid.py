@@ -12,8 +12,9 @@ from .router import Connection, Pin, Plan, pin_landing
 
 DUMMY = "."
 
-# GDS keeps only integer property keys
+# GDS keeps only integer property keys, and its values as text
 GROUP_PROPERTY = 1
+PITCH_PROPERTY = 2
 DUMMY_GROUP = "dummy"
 
 # ----------------------------------------------------------------------
@@ -165,15 +166,17 @@ def draw_device_grid(drawing, name, spec):
                       track_order=list(spec.track_order))
 
 
-def connections(grid, currents):
+def connections(grid, currents, branches=()):
     """Router input: the pins of each net in track order, each carrying the current of its terminal.
 
     currents maps (group, terminal) to amperes; a terminal that it does not
-    name carries none.
+    name carries none. The groups in branches never conduct at once, and
+    each of their pins names its group as its branch.
     """
     by_net = {net: [] for net in grid.track_order}
     for site in grid.pins:
-        by_net[site.net].append(Pin("metal1", site.box, currents.get((site.group, site.terminal), 0.0)))
+        branch = site.group if site.group in branches else None
+        by_net[site.net].append(Pin("metal1", site.box, currents.get((site.group, site.terminal), 0.0), branch))
     return [Connection(net, pins) for net, pins in by_net.items()]
 
 
@@ -306,6 +309,7 @@ def _draw_devices(drawing, cell, frame, spec, device, track_y, reference):
             group_name = DUMMY_GROUP if key == DUMMY else key
             serial[group_name] = serial.get(group_name, 0) + 1
             instance.set_property(GROUP_PROPERTY, group_name)
+            instance.set_property(PITCH_PROPERTY, f"{frame.column_pitch} {frame.row_pitch}")
 
             sources = mos.terminals["S"]
             drains = mos.terminals["D"]

@@ -5,12 +5,12 @@
 
 from dataclasses import dataclass
 
-from .device_grid import (DUMMY, DUMMY_GROUP, GROUP_PROPERTY, RAIL_HEIGHT, RAIL_TO_DIFF, GridError, GridGroup,
-                          GridSpec, draw_device_grid, label_ring)
+from .device_grid import (DUMMY, DUMMY_GROUP, GROUP_PROPERTY, PITCH_PROPERTY, RAIL_HEIGHT, RAIL_TO_DIFF, GridError,
+                          GridGroup, GridSpec, draw_device_grid, label_ring)
 from .rings import draw_substrate_ring
 
-__all__ = ["DUMMY", "DUMMY_GROUP", "GROUP_PROPERTY", "RAIL_HEIGHT", "RAIL_TO_DIFF", "Group", "MirrorArrayError",
-           "draw_mirror_array"]
+__all__ = ["DUMMY", "DUMMY_GROUP", "GROUP_PROPERTY", "PITCH_PROPERTY", "RAIL_HEIGHT", "RAIL_TO_DIFF", "Group",
+           "MirrorArrayError", "draw_mirror_array"]
 
 MirrorArrayError = GridError
 

@@ -18,9 +18,11 @@ class RouteError(DrawingError):
 
 @dataclass(frozen=True)
 class Pin:
+    """A pin and its DC current. Pins of different branches never carry current at once."""
     layer: str
     box: tuple
     current_a: float = 0.0
+    branch: str = None
 
 
 @dataclass
@@ -32,7 +34,17 @@ class Connection:
 
     @property
     def current_a(self):
-        return sum(pin.current_a for pin in self.pins)
+        return carried_current(self.pins)
+
+
+def carried_current(pins):
+    """Current of a strap that joins pins: those without a branch, plus the largest branch."""
+    shared = sum(pin.current_a for pin in pins if pin.branch is None)
+    branches = {}
+    for pin in pins:
+        if pin.branch is not None:
+            branches[pin.branch] = branches.get(pin.branch, 0.0) + pin.current_a
+    return shared + max(branches.values(), default=0.0)
 
 
 @dataclass
@@ -103,9 +115,10 @@ def route(drawing, cell, connections, plan):
     A pin row's track runs on the horizontal layer from the plan's start
     to the net's trunk lane, and carries the current of its pins. The
     trunk runs on the vertical layer from the lowest track to the port at
-    the top and carries the whole net. Refuses a pin that it cannot reach
-    or whose layer the kit does not route, and any two nets that would
-    touch or come closer than the layer's space.
+    the top and carries the whole net. Of the pins that name a branch,
+    only the largest branch on a strap counts toward its current. Refuses
+    a pin that it cannot reach or whose layer the kit does not route, and
+    any two nets that would touch or come closer than the layer's space.
     """
     kit = drawing.kit
     try:
@@ -157,7 +170,7 @@ def _plan_connection(kit, connection, plan, layers, via_up, routed):
 
     # the trunk holds the crossing cuts of its busiest track side by side
     lane = plan.lanes[net]
-    busiest = max(needed_cuts(kit, via_up, sum(pin.current_a for pin in pins)) for pins in rows.values())
+    busiest = max(needed_cuts(kit, via_up, carried_current(pins)) for pins in rows.values())
     up_size = kit.rule(f"{via_up}_size")
     lane_cuts = busiest * up_size + (busiest - 1) * kit.rule(f"{via_up}_space") \
         + 2 * kit.rule(f"{vertical}_{via_up}_enclosure")
@@ -170,7 +183,7 @@ def _plan_connection(kit, connection, plan, layers, via_up, routed):
 
     lowest = None
     for y, pins in sorted(rows.items()):
-        current = sum(pin.current_a for pin in pins)
+        current = carried_current(pins)
         try:
             downs = sorted({kit.cut_between(pin.layer, horizontal) for pin in pins})
         except KitError as error:
