@@ -114,7 +114,11 @@ sign-off LVS does not compare resistor bodies, so an own check,
 ``nagphasecells.checks.resistor_match``, reads the netlist that
 ``signoff extract`` writes, chains each resistor's segments between its
 ports, and holds each resistor to within 1 % of its schematic value and the
-two to within 0.1 % of each other. It runs in pytest on both kits and as
+two to within 0.1 % of each other. The extracted netlist names neither its
+kit nor its layout, and both kits write it to the same place. The check
+therefore fails it unless every instance in it is a device of the kit, it
+is no older than the cell's built GDS, and its resistor bodies have the
+sizes that the GDS draws. It runs in pytest on both kits and as
 ``python -m nagphasecells check-resistors --kit KIT``. The results are
 given in the following table.
 

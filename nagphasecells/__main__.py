@@ -71,6 +71,8 @@ def main(argv=None):
                                   help="netlist of signoff extract (default build/extracted/resistor_pair.spice)")
     resistor_command.add_argument("--schematic", default=None,
                                   help="schematic netlist (default build/KIT/netlist/resistor_pair.spice)")
+    resistor_command.add_argument("--gds", default=None,
+                                  help="layout the netlist was extracted from (default build/KIT/gds/resistor_pair.gds)")
     density_command = commands.add_parser("check-current-density", help="every routed strap against its current")
     density_command.add_argument("--kit", required=True)
     density_command.add_argument("--build", default=None, help="build folder with gds/ and straps/ (default build/KIT)")
@@ -87,7 +89,7 @@ def main(argv=None):
         return wide_metal.command(arguments.kit, arguments.gds)
     if arguments.command == "check-resistors":
         from .checks import resistor_match
-        return resistor_match.command(arguments.kit, arguments.extracted, arguments.schematic)
+        return resistor_match.command(arguments.kit, arguments.extracted, arguments.schematic, arguments.gds)
     if arguments.command == "check-current-density":
         from .checks import current_density
         return current_density.command(arguments.kit, arguments.build)

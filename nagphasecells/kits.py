@@ -260,7 +260,13 @@ class Kit:
             return tuple((layer, rule) for layer, rule in pairs)
 
         if "devices" in table:
-            devices = tuple((float(width), name) for width, name in table["devices"])
+            listed = table["devices"]
+            if not (isinstance(listed, list) and listed
+                    and all(isinstance(pair, list) and len(pair) == 2 and isinstance(pair[1], str)
+                            and isinstance(pair[0], (int, float)) and not isinstance(pair[0], bool)
+                            and math.isfinite(pair[0]) and pair[0] > 0 for pair in listed)):
+                raise KitError(f"kit '{self.name}': [resistor] devices must be [[width in um, model], ...]")
+            devices = tuple((float(width), name) for width, name in listed)
         elif isinstance(table.get("device"), str):
             devices = ((None, table["device"]),)
         else:

@@ -235,6 +235,64 @@ def test_layer_without_limit_fails(tmp_path, sky130):
 
 
 # ----------------------------------------------------------------------
+# Kit tables that cannot be trusted
+# ----------------------------------------------------------------------
+RATING_KEYS = ("rated_c", "held_c", "activation_ev", "exponent")
+
+KIT_EDITS = [
+    *[(rf"^{key}\s*=[^\n]*\n", "", f"needs a numeric {key}") for key in RATING_KEYS],
+    *[(rf"^({key}\s*=\s*)(\S+)", r'\1"\2"', f"needs a numeric {key}") for key in RATING_KEYS],
+    (r"^(held_c\s*=\s*)\S+", r"\g<1>89", "held_c >= rated_c"),
+    (r'(^metal2 .*?unit = )"mA/um"', r'\1"A/um"', "current limit 'metal2' must be in mA/um or mA"),
+    (r'(^via1 .*?unit = )"mA"', r'\1"A"', "current limit 'via1' must be in mA/um or mA"),
+    (r'(^metal2 .*?)unit = "mA/um", ', r"\1", "current limit 'metal2' needs value, unit and cite"),
+    (r'(^metal2 .*?unit = )"mA/um"', r'\1"mA"', "the kit limits metal2 in mA, but a strap needs a limit in mA/um"),
+    (r'(^via1 .*?unit = )"mA"', r'\1"mA/um"', "the kit limits via1 in mA/um, but a via needs a limit in mA"),
+]
+KIT_IDS = [*[f"{key} missing" for key in RATING_KEYS], *[f"{key} text" for key in RATING_KEYS],
+           "held_c below rated_c", "metal A/um", "cut A", "no unit", "metal in mA", "cut in mA/um"]
+
+
+def kit_copy(folder, kit_name, pattern, replacement):
+    """A copy of a kit table with the one match of a pattern replaced, loaded from folder."""
+    text = (KIT_FOLDER / f"{kit_name}.toml").read_text()
+    assert len(re.findall(pattern, text, flags=re.MULTILINE)) == 1, pattern
+    folder.mkdir(exist_ok=True)
+    (folder / f"{kit_name}.toml").write_text(re.sub(pattern, replacement, text, flags=re.MULTILINE))
+    return load_kit(kit_name, folder=folder)
+
+
+def strap_and_via():
+    return ({"metal2": [strap_box(280)], "via1": cut_row(2)},
+            [strap("metal2", strap_box(280), 20), via("via1", cut_row(2), 20)])
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("pattern, replacement, message", KIT_EDITS, ids=KIT_IDS)
+def test_kit_of_wrong_shape_fails(tmp_path, monkeypatch, capsys, kit_name, pattern, replacement, message):
+    kit = kit_copy(tmp_path / "kit", kit_name, pattern, replacement)
+    folder = build_folder(tmp_path, kit, {CELL: strap_and_via()})
+
+    # The check loads its kit by name from kits/, so it is handed the copy instead.
+    monkeypatch.setattr(current_density, "checked_kit", lambda name: load_kit(name, folder=tmp_path / "kit"))
+    with pytest.raises(CheckError, match=re.escape(message)):
+        current_density.check_kit(kit_name, folder)
+    assert current_density.command(kit_name, folder) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("check-current-density: ") and message in err
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_kit_copy_of_the_same_values_passes(tmp_path, monkeypatch, kit_name):
+    kit = kit_copy(tmp_path / "kit", kit_name, r"^(held_c\s*=\s*)\S+", r"\g<1>125")
+    folder = build_folder(tmp_path, kit, {CELL: strap_and_via()})
+    monkeypatch.setattr(current_density, "checked_kit", lambda name: load_kit(name, folder=tmp_path / "kit"))
+    faults, worst = current_density.check_kit(kit_name, folder)
+    assert faults == [] and worst[CELL].margin > 1
+    assert current_density.command(kit_name, folder) == 0
+
+
+# ----------------------------------------------------------------------
 # Build folders
 # ----------------------------------------------------------------------
 def test_clean_folder_passes(tmp_path, sky130):

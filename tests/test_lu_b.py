@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from nagphasecells.checks import CheckError, lu_b
-from nagphasecells.kits import load_kit
+from nagphasecells.kits import KIT_FOLDER, load_kit
 
 CASES = Path(__file__).parent / "cases" / "lu_b"
 BUILD = Path(__file__).resolve().parent.parent / "build" / "sg13g2" / "gds"
@@ -161,6 +162,48 @@ def test_worse_of_two_areas_is_reported_first(sg13g2, left, right):
     assert abs(measured(sg13g2, shapes) - 23.0) < 0.001
 
 
+@pytest.mark.parametrize("left, first", [
+    (db.Box(1000, 0, 2000, 1000), "(1.000, 0.000; 2.000, 1.000) um"),
+    (db.Box(1000, 6000, 2000, 7000), "(1.000, 6.000; 2.000, 7.000) um"),
+], ids=["left area lower", "left area higher"])
+def test_no_tie_names_the_leftmost_area(sg13g2, left, first):
+    shapes = {}
+    draw_n_plus(shapes, sg13g2, db.Box(5000, 3000, 6000, 4000))
+    draw_n_plus(shapes, sg13g2, left)
+    faults = faults_of(sg13g2, shapes)
+    assert len(faults) == 1
+    assert faults[0].startswith(f"{CELL}: no contacted substrate tie for 2 N+ Activ areas, first at {first}")
+
+
+# ----------------------------------------------------------------------
+# Kit rule
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("line, message", [
+    ("", "rule 'ptap_reach' is missing"),
+    ('ptap_reach = { value = "20.0", cite = "LU.b" }', "rule 'ptap_reach' has no positive value"),
+    ('ptap_reach = { value = 0, cite = "LU.b" }', "rule 'ptap_reach' has no positive value"),
+    ('ptap_reach = { value = -20.0, cite = "LU.b" }', "rule 'ptap_reach' has no positive value"),
+    ('ptap_reach = { value = 0.00001, cite = "LU.b" }', "rule 'ptap_reach' = 1e-05 um is not a whole number"),
+    ('ptap_reach = { value = 20.0005, cite = "LU.b" }', "rule 'ptap_reach' = 20.0005 um is not a whole number"),
+    ("ptap_reach = 20.0", "rule 'ptap_reach' needs both value and cite"),
+    ("ptap_reach = { value = 20.0 }", "rule 'ptap_reach' needs both value and cite"),
+    ("ptap_reach = { value = 20.0, cite = 7 }", "rule 'ptap_reach' has no cite"),
+    ('ptap_reach = { value = 20.0, cite = " " }', "rule 'ptap_reach' has no cite"),
+], ids=["missing", "text", "zero", "negative", "under a unit", "off the unit", "bare number", "no cite",
+        "number cite", "blank cite"])
+def test_garbled_reach_fails(tmp_path, line, message):
+    text = (KIT_FOLDER / "sg13g2.toml").read_text()
+    garbled = re.sub(r"^ptap_reach\s*=.*\n", f"{line}\n" if line else "", text, flags=re.MULTILINE)
+    assert garbled != text
+    (tmp_path / "sg13g2.toml").write_text(garbled)
+    kit = load_kit("sg13g2", folder=tmp_path)
+    layout, cell = cell_of(kit, tied(kit, corner_box(3000, 4000)))
+    with pytest.raises(CheckError, match=message):
+        lu_b.check_cell(layout, cell, kit)
+    with pytest.raises(CheckError, match=message):
+        lu_b.measure(layout, cell, kit)
+
+
 # ----------------------------------------------------------------------
 # Built folder
 # ----------------------------------------------------------------------
@@ -218,6 +261,18 @@ def test_command_passes_clean_folder(tmp_path, sg13g2, capsys):
                             f"in {CELL}, reach 20.000 um\n")
 
 
+@pytest.mark.parametrize("far_cell, near_cell", [("tied_a", "tied_b"), ("tied_b", "tied_a")],
+                         ids=["farther first", "farther last"])
+def test_command_names_the_farthest_cell(tmp_path, sg13g2, capsys, far_cell, near_cell):
+    folder = build_folder(tmp_path, sg13g2, {far_cell: tied(sg13g2, corner_box(6000, 8000)),
+                                             near_cell: tied(sg13g2, corner_box(3000, 4000))})
+    assert lu_b.command("sg13g2", folder) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    assert captured.out == (f"check-lu-b: sg13g2: 2 cells, farthest N+ Activ 10.000 um from a substrate tie "
+                            f"in {far_cell}, reach 20.000 um\n")
+
+
 def test_command_fails_when_check_cannot_run(tmp_path, capsys):
     (tmp_path / "gds").mkdir()
     shutil.copy(CASES / "garbled_gds.txt", tmp_path / "gds" / f"{CELL}.gds")
@@ -241,3 +296,12 @@ def test_layer_that_moves_the_well_or_implant_cannot_be_judged(sg13g2, key):
     layout, cell = cell_of(sg13g2, shapes)
     with pytest.raises(CheckError, match=f"draws {key}"):
         lu_b.check_cell(layout, cell, sg13g2)
+
+
+@pytest.mark.parametrize("start", [0, -5])
+def test_search_from_no_reach_fails(start):
+    n_plus = db.Region(db.Box(0, 0, 1000, 1000))
+    ties = db.Region(db.Box(5000, 0, 6000, 1000))
+    with pytest.raises(CheckError, match="not at one or more"):
+        lu_b.farthest(n_plus, ties, start)
+    assert lu_b.farthest(n_plus, ties, 1) > 0

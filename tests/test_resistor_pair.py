@@ -84,13 +84,76 @@ def test_segment_body_carries_every_body_mark_and_heads_carry_contacts(kit_name)
 # ----------------------------------------------------------------------
 # Pair
 # ----------------------------------------------------------------------
+def drawn_bodies(kit, drawing, cell):
+    """Each drawn resistor body with its area-weighted x centre and the labelled nets at its two heads."""
+    layout = drawing.layout.dup()
+    flat = layout.cell(cell.name)
+    flat.flatten(-1, True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
+    regions = {}
+
+    def region(key):
+        if key not in regions:
+            index = layout.find_layer(*kit.layer(key))
+            regions[key] = extractor.make_layer(layout.layer() if index is None else index, key)
+        return regions[key]
+
+    mark = kit.resistor().body_marks[0][0]
+    bodies = db.Region(flat.begin_shapes_rec(layout.find_layer(*kit.layer("poly")))) \
+        & db.Region(flat.begin_shapes_rec(layout.find_layer(*kit.layer(mark))))
+    heads = region("poly") - region(mark)
+
+    # the body is cut out of the poly, so each head is a net of its own
+    def conductor(key):
+        return heads if key == "poly" else region(key)
+
+    for cut, below, above in kit.connections():
+        extractor.connect(region(cut))
+        for key in below + above:
+            extractor.connect(conductor(key))
+            extractor.connect(region(cut), conductor(key))
+    for key in ("metal1", "metal2", "metal3"):
+        texts = extractor.make_text_layer(layout.find_layer(*kit.layer(f"{key}_label")), f"{key}_label")
+        extractor.connect(region(key), texts)
+    extractor.extract_netlist()
+
+    found = []
+    for body in bodies.merged().each():
+        box = body.bbox()
+        centre = box.center().x
+        nets = set()
+        for y in (box.bottom - 1, box.top + 1):
+            net = extractor.probe_net(heads, db.DPoint(centre * layout.dbu, y * layout.dbu))
+            assert net is not None, f"no head at the body at {box}"
+            nets.add(net.expanded_name())
+        found.append((body.area(), box.center().x, nets))
+    return found
+
+
+def body_centroid(bodies, resistor):
+    own = [(area, x) for area, x, nets in bodies if {f"{resistor}_0", f"{resistor}_1"} & nets]
+    assert len(own) == 2
+    return sum(area * x for area, x in own) / sum(area for area, _ in own)
+
+
 def test_both_resistors_share_one_centroid(drawn):
     kit, sizes, drawing, cell, pair, ports = drawn
-    centres = {}
-    for index, (key, _, _) in enumerate(resistor_pair.segment_nets()):
-        centres.setdefault(key, []).append(index)
-    assert sum(centres["A"]) / 2 == sum(centres["B"]) / 2
-    assert centres["D"] == [0, len(resistor_pair.PLACEMENT.split()) - 1]
+    bodies = drawn_bodies(kit, drawing, cell)
+    assert len(bodies) == len(resistor_pair.PLACEMENT.split())
+    dummies = sorted(x for area, x, nets in bodies if nets == {"vss"})
+    everything = [x for _, x, _ in bodies]
+    centre = (min(everything) + max(everything)) / 2
+    assert body_centroid(bodies, "a") == body_centroid(bodies, "b") == centre
+    assert dummies == [min(everything), max(everything)]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_side_by_side_segments_move_both_centroids(kit_name):
+    kit, sizes = load_kit(kit_name), load_sizes(kit_name)
+    drawing, cell, pair, _ = resistor_pair.draw(kit, sizes, placement="D A A B B D")
+    bodies = drawn_bodies(kit, drawing, cell)
+    pitch = pair.width + kit.rule("resistor_gap")
+    assert body_centroid(bodies, "b") - body_centroid(bodies, "a") == 2 * pitch
 
 
 def test_series_straps_join_each_resistor_at_the_top(drawn):

@@ -199,6 +199,16 @@ def test_worse_of_two_is_reported_first(sg13g2, above, below):
     assert measured(sg13g2, shapes)[rule_of(sg13g2, "M2.e").cite] == pytest.approx(0.215, abs=1e-9)
 
 
+@pytest.mark.parametrize("metal1, metal2, worse", [(210, 235, "M1.e"), (215, 220, "M2.e")],
+                         ids=["worse rule first", "worse rule last"])
+def test_larger_shortfall_of_two_rules_is_reported_first(sg13g2, metal1, metal2, worse):
+    shapes = {**line_pair("metal1", 500, metal1, 2000, 200), **line_pair("metal2", 500, metal2, 2000, 200)}
+    faults = faults_of(sg13g2, shapes)
+    assert len(faults) == 2
+    assert faults[0].endswith(f"({rule_of(sg13g2, worse).cite})")
+    assert faults[1].endswith(f"({rule_of(sg13g2, 'M2.e' if worse == 'M1.e' else 'M1.e').cite})")
+
+
 def test_two_wide_lines_are_one_violation(sg13g2):
     # The kit's deck finds no fault here when KLayout 0.30 runs it.
     shapes = line_pair("metal1", 400, 200, 3000, 400)
@@ -275,6 +285,32 @@ def test_command_passes_clean_folder(tmp_path, sg13g2, capsys):
     assert captured.err == ""
     assert captured.out == (f"check-wide-metal: sg13g2: 1 cell, 11 rules, closest metal2 space 0.240 um "
                             f"against 0.240 um in {CELL} ({rule_of(sg13g2, 'M2.e').cite})\n")
+
+
+# The closest space is the one with the least margin over its rule. In
+# the last case metal1 has the smaller space but the larger margin.
+@pytest.mark.parametrize("cells, closest", [
+    ({"lines_a": {"metal2": 245}, "lines_b": {"metal2": 260}}, ("lines_a", "M2.e", 245)),
+    ({"lines_a": {"metal2": 260}, "lines_b": {"metal2": 245}}, ("lines_b", "M2.e", 245)),
+    ({CELL: {"metal1": 225, "metal2": 250}}, (CELL, "M1.e", 225)),
+    ({CELL: {"metal1": 235, "metal2": 245}}, (CELL, "M2.e", 245)),
+], ids=["worse cell first", "worse cell last", "worse rule first", "worse rule last"])
+def test_command_names_the_closest_cell_and_rule(tmp_path, sg13g2, capsys, cells, closest):
+    drawn = {}
+    for name, spaces in cells.items():
+        drawn[name] = {}
+        for layer, space in spaces.items():
+            drawn[name].update(line_pair(layer, 500, space, 2000, 200))
+    folder = build_folder(tmp_path, sg13g2, drawn)
+    assert wide_metal.command("sg13g2", folder) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+
+    cell_name, rule_name, space = closest
+    rule = rule_of(sg13g2, rule_name)
+    assert captured.out == (f"check-wide-metal: sg13g2: {wide_metal.plural(len(cells), 'cell')}, 11 rules, "
+                            f"closest {rule.layer} space {space * 0.001:.3f} um against {rule.space * 0.001:.3f} um "
+                            f"in {cell_name} ({rule.cite})\n")
 
 
 def test_command_fails_when_check_cannot_run(tmp_path, capsys):

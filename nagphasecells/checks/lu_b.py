@@ -72,6 +72,10 @@ def farthest(n_plus, ties, start):
     if ties.is_empty():
         return math.inf
 
+    # a start of zero never doubles, so the bracket would not end
+    if start < 1:
+        raise CheckError(f"search for the farthest N+ starts at {start} fine units, not at one or more")
+
     # bracket the distance
     low, high = 0, start
     while not beyond(n_plus, ties, high).is_empty():
@@ -134,10 +138,20 @@ def tie_regions(layout, cell, kit):
 
 
 def reach_of(kit):
+    """The tie reach in fine units, and its cite."""
     try:
-        return int(round(kit.rule_um(RULE) / kit.dbu_um * FINE)), kit.cite(RULE)
+        value, cite = kit.rule_um(RULE), kit.cite(RULE)
     except KitError as error:
         raise CheckError(str(error)) from error
+
+    # Refuse a reach off the database unit. One under a unit would round
+    # to zero, from which farthest() never brackets.
+    units = value / kit.dbu_um
+    if abs(units - round(units)) > 1e-6:
+        raise CheckError(f"kit '{kit.name}': rule '{RULE}' = {value} um is not a whole number of database units")
+    if not isinstance(cite, str) or not cite.strip():
+        raise CheckError(f"kit '{kit.name}': rule '{RULE}' has no cite")
+    return int(round(units)) * FINE, cite
 
 
 # ----------------------------------------------------------------------

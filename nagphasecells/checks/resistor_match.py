@@ -6,11 +6,14 @@
 import math
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from . import CheckError
-from .rings import plural
+from .rings import place, plural, read_cell
 from ..kits import KitError, load_kit
 
 ROOT_FOLDER = Path(__file__).resolve().parent.parent.parent
@@ -137,11 +140,11 @@ def segment(tokens, models, resistor, where):
                    width_um=width_um, length_um=length_um, ohm=resistor.ohm(width_um, length_um))
 
 
-def parse(source, kit, cell=None):
-    """Ports and working resistor segments of one subcircuit, the only one unless cell names it.
+def read_cells(source, kit):
+    """Every subcircuit of a netlist with its ports, its resistor segments and the model of each instance.
 
-    Dummies, with all three terminals on one net, are left out. Lines of
-    other devices are passed over, but a line of no known kind fails.
+    Lines of other devices are passed over, but a line of no known kind
+    fails.
     """
     text, label = read_text(source)
     resistor, models = resistor_models(kit)
@@ -159,7 +162,7 @@ def parse(source, kit, cell=None):
             if tokens[1] in cells:
                 raise CheckError(f"{where}: subcircuit {tokens[1]} appears twice")
             current = tokens[1]
-            cells[current] = {"ports": tuple(tokens[2:]), "segments": []}
+            cells[current] = {"ports": tuple(tokens[2:]), "segments": [], "instances": []}
         elif keyword == ".ends":
             if current is None:
                 raise CheckError(f"{where}: .ends outside a subcircuit")
@@ -177,23 +180,118 @@ def parse(source, kit, cell=None):
             positional = [token for token in tokens if "=" not in token]
             if len(positional) < 3:
                 raise CheckError(f"{where}: instance '{line}' not understood")
+            cells[current]["instances"].append((where, positional[-1]))
             if positional[-1] in models:
                 cells[current]["segments"].append(segment(tokens, models, resistor, where))
         else:
             raise CheckError(f"{where}: '{line}' not understood")
     if current is not None:
         raise CheckError(f"{label}: subcircuit {current} has no .ends")
+    return label, cells
 
-    # Chosen cell
+
+def chosen_cell(label, cells, cell):
     if cell is None:
         if len(cells) != 1:
             raise CheckError(f"{label} holds {len(cells)} subcircuits; name the cell to read")
         cell = next(iter(cells))
     if cell not in cells:
         raise CheckError(f"{label} holds no subcircuit {cell}")
-    ports = cells[cell]["ports"]
-    segments = [piece for piece in cells[cell]["segments"] if len({*piece.ends, piece.body}) > 1]
-    return ports, segments
+    return cells[cell]
+
+
+def working(segments):
+    """Segments less the dummies, which have all three terminals on one net."""
+    return [piece for piece in segments if len({*piece.ends, piece.body}) > 1]
+
+
+def parse(source, kit, cell=None):
+    """Ports and working resistor segments of one subcircuit, the only one unless cell names it."""
+    found = chosen_cell(*read_cells(source, kit), cell)
+    return found["ports"], working(found["segments"])
+
+
+def extracted_cell(source, kit, cell=CELL):
+    """One subcircuit of an extracted netlist, which must hold devices of the kit only.
+
+    The netlist names no kit, so its models are what tell an extraction
+    made for another kit. An instance of a subcircuit fails as well, as
+    its resistors would not be counted.
+    """
+    found = chosen_cell(*read_cells(source, kit), cell)
+    devices = kit.table.get("devices")
+    known = {name for name in devices.values() if isinstance(name, str)} if isinstance(devices, dict) else set()
+    known |= set(resistor_models(kit)[1])
+    for where, model in found["instances"]:
+        if model not in known:
+            raise CheckError(f"{where}: {model} is no device of kit '{kit.name}', "
+                             f"so the netlist is not a flat extraction for {kit.name}")
+    return found
+
+
+# ----------------------------------------------------------------------
+# Provenance
+# ----------------------------------------------------------------------
+def body_size(side_um, other_um):
+    """A resistor body's sides in nm, shorter first, as the GDS does not tell width from length."""
+    return tuple(sorted((round(side_um * 1000), round(other_um * 1000))))
+
+
+def sizes_text(sizes):
+    if not sizes:
+        return "no resistor body"
+    counted = sorted(Counter(sizes).items())
+    return ", ".join(f"{count} {'body' if count == 1 else 'bodies'} of {short / 1000:.3f} x {long / 1000:.3f} um"
+                     for (short, long), count in counted)
+
+
+def drawn_bodies(gds, kit, cell):
+    """Sizes of the resistor bodies in a GDS, from the body mark that the kit draws exactly over each body."""
+    try:
+        exact = [layer for layer, rule in kit.resistor().body_marks if not rule]
+        if not exact:
+            raise CheckError(f"kit '{kit.name}': no [resistor] body mark is drawn exactly over the body")
+        mark = kit.layer(exact[0])
+    except KitError as error:
+        raise CheckError(str(error)) from error
+    layout, top = read_cell(gds, cell)
+    index = layout.find_layer(*mark)
+    bodies = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+    sizes = []
+    for polygon in bodies.each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise CheckError(f"{gds}: resistor body at {place(box, layout.dbu)} is not a rectangle")
+        sizes.append(body_size(box.width() * layout.dbu, box.height() * layout.dbu))
+    return sorted(sizes)
+
+
+def check_provenance(extracted, gds, kit, cell=CELL):
+    """Fails unless an extracted netlist is of the kit and of the GDS at hand.
+
+    Signoff writes no kit, source or date into the netlist. The kit shows
+    in its models, and the GDS in the file times and the resistor bodies,
+    which Magic reports at their drawn sizes.
+    """
+    extracted, gds = Path(extracted), Path(gds)
+    if not extracted.is_file():
+        raise CheckError(f"no netlist at {extracted}")
+    found = extracted_cell(extracted, kit, cell)
+    if not gds.is_file():
+        raise CheckError(f"no GDS at {gds}")
+
+    # Age
+    if extracted.stat().st_mtime_ns < gds.stat().st_mtime_ns:
+        raise CheckError(f"{extracted} is older than {gds}, so it was not extracted from the layout at hand: "
+                         f"extract {cell} again")
+
+    # Resistor bodies
+    extracted_sizes = sorted(body_size(piece.width_um, piece.length_um) for piece in found["segments"])
+    drawn_sizes = drawn_bodies(gds, kit, cell)
+    if extracted_sizes != drawn_sizes:
+        raise CheckError(f"{extracted} holds {sizes_text(extracted_sizes)} but {gds} draws "
+                         f"{sizes_text(drawn_sizes)}, so it was not extracted from the layout at hand: "
+                         f"extract {cell} again")
 
 
 # ----------------------------------------------------------------------
@@ -265,7 +363,8 @@ def check(extracted, schematic, kit, cell=CELL):
     The pair's difference is the higher value over the lower, less one, so
     it reads the same whichever resistor is the higher.
     """
-    extracted_ohm = chains(*parse(extracted, kit, cell))
+    found = extracted_cell(extracted, kit, cell)
+    extracted_ohm = chains(found["ports"], working(found["segments"]))
     schematic_ohm = chains(*parse(schematic, kit, cell))
     faults = []
 
@@ -300,15 +399,22 @@ def check(extracted, schematic, kit, cell=CELL):
     return faults, figures
 
 
+def check_built(extracted, schematic, gds, kit, cell=CELL):
+    """check() on an extracted netlist that must be of the kit and of the GDS at hand."""
+    check_provenance(extracted, gds, kit, cell)
+    return check(extracted, schematic, kit, cell)
+
+
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
-def command(kit_name, extracted=None, schematic=None):
+def command(kit_name, extracted=None, schematic=None, gds=None):
     extracted = Path(extracted) if extracted else ROOT_FOLDER / "build" / "extracted" / f"{CELL}.spice"
     schematic = Path(schematic) if schematic else ROOT_FOLDER / "build" / kit_name / "netlist" / f"{CELL}.spice"
+    gds = Path(gds) if gds else ROOT_FOLDER / "build" / kit_name / "gds" / f"{CELL}.gds"
     try:
         kit = load_kit(kit_name)
-        faults, figures = check(extracted, schematic, kit)
+        faults, figures = check_built(extracted, schematic, gds, kit)
     except (CheckError, KitError) as error:
         print(f"check-resistors: {error}", file=sys.stderr)
         return 1
