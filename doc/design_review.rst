@@ -253,7 +253,8 @@ In the Status column, the two interpolator block rows are
        sign-off command's DRC, LVS and extraction passed on that build, and
        on the SG13G2 weight DAC with b0 at 6.22 um (the nearest width that
        splits into two fingers on the grid), in one run each on a copy of
-       this revision, outside CI. The fault run is not built yet
+       this revision, outside CI. The edited size tables of those two
+       copies are not committed. The fault run is not built yet
        (``nagphasecells:fault:unit_half_width``).
    * - R14
      - With large pairs (W = 16 um, L = 0.15 um) the starved Q pair's tail

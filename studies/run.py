@@ -213,7 +213,10 @@ def printed(run, names):
         found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
         if len(found) != 1:
             raise SizingError(f"{run.folder}/ngspice.log prints '{name}' {len(found)} times, not once")
-        values[name] = float(found[0])
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise SizingError(f"{run.folder}/ngspice.log prints '{name}' as {found[0]!r}, not a number") from error
     return values
 
 

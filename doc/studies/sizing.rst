@@ -40,9 +40,10 @@ Every figure below comes from the results files written by ``make study``
 on 2026-12-25 (8 cores), whose ``[run]`` tables name the generator and
 source revision, and was printed by ``studies/tables.py``. A full run from
 an empty ``build/study`` folder one commit earlier, with the same decks,
-gave the same figures to the last digit. The sign-off
+gave the same figures to the last digit. The SKY130 sign-off
 figures of section 5 come from ``signoff run
-signoff/interpolator_sky130.toml`` (signoff 1.6c) on the same build.
+signoff/interpolator_sky130.toml`` (signoff 1.6c) on the same build, and
+the SG13G2 ones from the run that section 5 names.
 
 -----------
 2  Method
@@ -281,10 +282,13 @@ following table.
 
 On SG13G2 the rule and the kit's PSP model agree within 10 % in power. On
 SKY130 the kit's BSIM4 channel noise is 3.2 times the rule in power (1.8
-times in amplitude). A scratch run outside the study, whose deck is not
-committed, gave 3.2 to 3.3 for other SKY130 devices of L = 1 to 8 um and
-2.1 for a 0.15 um pair device, so the excess belongs to the kit's noise
-parameters and not to this bias point. The pytest case for SKY130 is kept as a failing case and listed in
+times in amplitude). The deck ``studies/noise/sky130_lengths.sp``, run
+outside ``make study`` by ``studies/noise_lengths.py`` (eight runs at tt and
+27 C, 5 s on 8 cores), repeats the unit's figure exactly and gives 3.15 to
+3.25 for devices of W = L = 1 to 8 um at the same 10 uA, and 1.9 to 2.2 for
+the 4 x 0.15 um pair device at 10, 80 and 160 uA. The excess therefore
+belongs to the kit's noise parameters and not to this bias point. The
+pytest case for SKY130 is kept as a failing case and listed in
 ``signoff/pending`` as ``nagphasecells:miss:noise_rule_sky130``. The rule
 must not be used for a SKY130 noise budget. The jitter bench takes its
 noise from ``.noise`` of the circuit itself. The total at 10 MHz also holds
@@ -420,8 +424,52 @@ after extraction with 40 samples.
      - 0.662
 
 Prediction and sign-off agree within 7 % at every corner, against the
-20 % that was expected. The SG13G2 prediction is 0.36 to 0.68 %, and
-no SG13G2 weight DAC is drawn yet, so it has no sign-off figure.
+20 % that was expected.
+
+The SG13G2 prediction is compared in the following table with the
+``tail_mismatch`` row of ``signoff run signoff/interpolator_sg13g2.toml``
+(signoff 1.6c, 8 cores), after extraction with the same 40 fixed-seed
+samples at every corner. The table was printed by ``studies/tables.py
+--report sg13g2=build/signoff/interpolator_sg13g2/spec/values.csv`` from
+that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VGS - VT (mV)
+     - Predicted (%)
+     - Sign-off (%)
+   * - tt
+     - 165
+     - 0.517
+     - 0.429
+   * - ss_cold
+     - 131
+     - 0.648
+     - 0.538
+   * - ss_hot
+     - 235
+     - 0.362
+     - 0.317
+   * - ff_cold
+     - 126
+     - 0.675
+     - 0.539
+   * - nfast_pslow_hot
+     - 229
+     - 0.372
+     - 0.322
+   * - nslow_pfast_cold
+     - 130
+     - 0.654
+     - 0.529
+
+On SG13G2 the prediction lies 14 to 25 % above the sign-off figure, so the
+unit is sized on the safe side. The 40 samples share their seeds at every
+corner, so a sampling error moves all six alike. A run of 300 samples at
+ss_cold outside CI (the weight DAC datasheet, section 4) gave 0.604 %,
+which the prediction exceeds by 7 %, as on SKY130.
 
 ---------------
 6  Headroom
@@ -645,5 +693,5 @@ typical section only. Resistor and capacitor mismatch were not studied.
 The headroom table uses nominal load and input drops, and the 0.05 V of
 the switch is the plan's figure, not a simulation. The unit sizing rests
 on the square law with k' taken at the unit's own bias, which section 4.1
-shows is conservative by up to 19 % on SG13G2. The SG13G2 unit has no
-sign-off figure yet, because its weight DAC is not drawn.
+shows is conservative by up to 19 % on SG13G2. Section 5 compares both
+kits' predictions with their sign-off figures.
