@@ -286,6 +286,16 @@ class Kit:
                             width_offset_um=cited("width_offset_um"),
                             head_width_offset_um=cited("head_width_offset_um"))
 
+    def capacitance_f(self, width_um, length_um):
+        """Capacitance of the kit's capacitor of a drawn width and length, at its typical area value."""
+        entry = self._section("capacitor").get("farad_per_um2")
+        if not isinstance(entry, dict) or "value" not in entry or "cite" not in entry:
+            raise KitError(f"kit '{self.name}': [capacitor] farad_per_um2 needs value and cite")
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise KitError(f"kit '{self.name}': [capacitor] farad_per_um2 has no positive value")
+        return value * width_um * length_um
+
     def connections(self):
         """Cuts with the conductors that they join, for the own connectivity checks."""
         table = self._section("connections")

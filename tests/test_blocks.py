@@ -9,10 +9,10 @@ from nagphasecells import blocks
 from nagphasecells.sizes import SizeError, load_sizes
 
 
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_each_kit_builds_the_cells_its_size_table_lists(kit_name):
+@pytest.mark.parametrize("kit_name, extra", [("sky130", ["converter"]), ("sg13g2", [])])
+def test_each_kit_builds_the_cells_its_size_table_lists(kit_name, extra):
     assert [cell for cell, _ in blocks.cells(load_sizes(kit_name))] == \
-        ["weight_dac", "cross_quad_nmos", "cross_quad_pmos", "resistor_pair"]
+        ["weight_dac", "cross_quad_nmos", "cross_quad_pmos", "resistor_pair"] + extra
 
 
 def test_a_size_table_may_leave_cells_out():
@@ -29,3 +29,13 @@ def test_a_size_table_may_leave_cells_out():
 def test_cell_list_must_name_drawn_cells(sizes, message):
     with pytest.raises(SizeError, match=message):
         blocks.cells(sizes)
+
+
+def test_a_cell_without_layout_is_built_as_a_schematic(tmp_path):
+    from nagphasecells.__main__ import build
+    built = build("sky130", tmp_path)
+    assert "converter" in built
+    assert (tmp_path / "netlist" / "converter.spice").is_file()
+    assert not (tmp_path / "gds" / "converter.gds").exists()
+    assert not (tmp_path / "straps" / "converter.toml").exists()
+    assert (tmp_path / "gds" / "weight_dac.gds").is_file()

@@ -18,6 +18,10 @@ BUILD = Path(__file__).resolve().parent.parent / "build"
 KITS = ["sky130", "sg13g2"]
 BUILT_CELLS = [(kit_name, cell, block) for kit_name in KITS for cell, block in blocks.cells(load_sizes(kit_name))]
 
+# cells held on their schematic have no layout to compare
+DRAWN_CELLS = [(kit_name, cell, block) for kit_name, cell, block in BUILT_CELLS
+               if block.layout_view(load_kit(kit_name), load_sizes(kit_name), cell) is not None]
+
 
 def built(kit_name, cell_name):
     path = BUILD / kit_name / "gds" / f"{cell_name}.gds"
@@ -43,8 +47,8 @@ def test_built_weight_dac_is_wired_as_grouped(kit_name):
     assert faults == []
 
 
-@pytest.mark.parametrize("kit_name, name, block", BUILT_CELLS,
-                         ids=[f"{kit_name}-{name}" for kit_name, name, _ in BUILT_CELLS])
+@pytest.mark.parametrize("kit_name, name, block", DRAWN_CELLS,
+                         ids=[f"{kit_name}-{name}" for kit_name, name, _ in DRAWN_CELLS])
 def test_built_cell_is_the_current_drawing(kit_name, name, block):
     _, layout, cell = built(kit_name, name)
     drawing, top = block.layout_view(load_kit(kit_name), load_sizes(kit_name), name)

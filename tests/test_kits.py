@@ -223,3 +223,19 @@ def test_resistor_devices_of_wrong_shape_fail(tmp_path, replacement):
     kit = kit_copy(tmp_path, "sky130", r"(?s)^devices\s*=.*?\]\]\n", replacement)
     with pytest.raises(KitError, match="\\[resistor\\] devices"):
         kit.resistor()
+
+
+def test_capacitance_by_hand(sky130):
+    assert sky130.capacitance_f(10.0, 10.0) == pytest.approx(2.0e-15 * 100)
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^farad_per_um2 = .*$", "", "needs value and cite"),
+    (r"^farad_per_um2 = \{ value = 2.0e-15", 'farad_per_um2 = { value = "2f"', "no positive value"),
+    (r"^farad_per_um2 = \{ value = 2.0e-15", "farad_per_um2 = { value = 0.0", "no positive value"),
+    (r"^\[capacitor\]\n", "[capacitors]\n", r"no \[capacitor\] table"),
+], ids=["missing", "text", "zero", "no table"])
+def test_capacitor_table_of_wrong_shape_fails(tmp_path, pattern, replacement, message):
+    kit = kit_copy(tmp_path, "sky130", pattern, replacement)
+    with pytest.raises(KitError, match=message):
+        kit.capacitance_f(10.0, 10.0)

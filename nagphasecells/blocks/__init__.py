@@ -4,9 +4,9 @@
 # ----------------------------------------------------------------------
 
 from ..sizes import SizeError
-from . import cross_quad_pair, resistor_pair, weight_dac
+from . import converter, cross_quad_pair, resistor_pair, weight_dac
 
-BLOCKS = [weight_dac, cross_quad_pair, resistor_pair]
+BLOCKS = [weight_dac, cross_quad_pair, resistor_pair, converter]
 
 
 def cells(sizes=None):
