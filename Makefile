@@ -10,7 +10,7 @@ KITS    := sky130 sg13g2
 CONFIGS := signoff/interpolator_sky130.toml signoff/interpolator_sg13g2.toml
 JOBS    ?=
 
-.PHONY: all install build test check study clean
+.PHONY: all install build test check study crossings clean
 
 all: build
 
@@ -51,6 +51,17 @@ check: test
 # ----------------------------------------------------------------------
 study: install
 	$(VPYTHON) studies/run.py $(if $(JOBS),-j $(JOBS))
+
+# ----------------------------------------------------------------------
+# Crossing corners on the schematic, not part of check (make crossings KIT=sky130)
+# ----------------------------------------------------------------------
+CROSSINGS_sky130 := ss_cold_lowres,ff_cold_highres,ff_hot_lowsupply,nfast_pslow_cold,nslow_pfast_hot
+CROSSING_BENCHES := tail converter
+
+crossings: build
+	@test -n "$(CROSSINGS_$(KIT))" || { echo "make crossings: KIT must be one of: sky130"; exit 1; }
+	signoff sim signoff/crossings_$(KIT).toml $(CROSSING_BENCHES) --schematic --corner $(CROSSINGS_$(KIT)) \
+		$(if $(JOBS),-j $(JOBS)) --out build/signoff/crossings_$(KIT)
 
 clean:
 	rm -rf build

@@ -27,10 +27,14 @@ def build(kit_name, out_folder):
 
     built = []
     for cell, block in blocks.cells(sizes):
-        drawing, top = block.layout_view(kit, sizes, cell)
-        drawing.write(gds_folder / f"{cell}.gds", top)
         (netlist_folder / f"{cell}.spice").write_text(block.schematic_view(kit, sizes, cell))
-        (strap_folder / f"{cell}.toml").write_text(strap_table(kit, cell, drawing))
+
+        # a cell held on its schematic has no layout yet
+        views = block.layout_view(kit, sizes, cell)
+        if views is not None:
+            drawing, top = views
+            drawing.write(gds_folder / f"{cell}.gds", top)
+            (strap_folder / f"{cell}.toml").write_text(strap_table(kit, cell, drawing))
         built.append(cell)
     return built
 
@@ -76,6 +80,7 @@ def main(argv=None):
     density_command = commands.add_parser("check-current-density", help="every routed strap against its current")
     density_command.add_argument("--kit", required=True)
     density_command.add_argument("--build", default=None, help="build folder with gds/ and straps/ (default build/KIT)")
+    commands.add_parser("post-converter", help="converter figures from the run folder in SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check-rings":
@@ -93,6 +98,9 @@ def main(argv=None):
     if arguments.command == "check-current-density":
         from .checks import current_density
         return current_density.command(arguments.kit, arguments.build)
+    if arguments.command == "post-converter":
+        from .waveforms import converter
+        return converter.command()
 
     out_folder = Path(arguments.out or f"build/{arguments.kit}")
     try:
