@@ -343,7 +343,80 @@ listed in the following table.
        rows.
 
 -----------------------------------------------
-4  Findings checked and left as they stand
+4  Review of the SKY130 converter
+-----------------------------------------------
+
+The SKY130 converter that the converter study chose (four resistor-loaded
+gain stages before the coupling, a replica bias for the coupled inputs and
+a transmission gate as the latch's matched delay) changes the plan's
+converter, so it was given to one more reviewer with the requirements, the
+plan and its review, the netlist, the testbench and its post script, but
+not the study. The reviewer ran their own decks and found three faults,
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 16 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - Z1
+     - Four limiting stages square the core's wave before the coupling
+       capacitors, which then only re-centre a square wave whose crossings
+       are fixed, so input duty error and every offset in front of the
+       coupling reach the output duty. At tt the converter gave 44.7 % at
+       51 % input duty and 54.2 % at 49 %, and about 0.73 % of duty per mV
+       of offset at the first stage's input. Six mismatch samples gave
+       41.6 to 61.6 % where the core's own duty stayed within 48.3 to
+       51.1 %.
+     - Serious
+     - An offset loop: the last stage's outputs, filtered to about 60 ns,
+       steer a pair on the first stage's loads, so that the mean of the
+       limited output, and the duty with it, is pulled back.
+     - The converter bench at 49 % and 51 % input duty at the six locked
+       corners, and 20 mismatch samples at tt (the converter study,
+       section 5).
+     - Partly met. With 1 % input duty error both ways the duty stays
+       within 47.6 to 51.4 % at the six corners, against 44.8 to 54.6 %
+       at tt without the loop. Over 20 mismatch samples at tt it spans
+       45.2 to 56.0 %, because the loop gain is about 1.7. Pending in
+       ``nagphasecells:block:interpolator_sky130``.
+   * - Z2
+     - The gain-stage tails run 17 to 29 % above their drawn ratio to the
+       2 um diode (99.5 uA at tt where 85 uA is drawn), because the narrow
+       diode does not match the wide tails.
+     - Minor
+     - None in the schematic: the figures are the simulated currents, which
+       the bench reports. The layout issue draws diode and tails from one
+       unit finger.
+     - The converter bench's supply current at every corner.
+     - Left. The supply current is measured, not taken from the ratio.
+   * - Z3
+     - The coupling time constant falls to 24.7 ns (9.88 periods) at
+       ff_cold with low passives, under the plan's ten periods.
+     - Minor
+     - None: the coupling now acts on a squared wave, so it bends no
+       crossing, and the offset loop holds the duty. The study's
+       one-period variant shows the effect (the converter study,
+       section 6).
+     - The one-period coupling run of the study.
+     - Left, with this reason.
+
+The reviewer confirmed that every device is saturated at the operating
+point at the six corners (least margin 68 mV, the replica source at
+ss_hot), that the stage outputs swing from 0.10 to 0.21 V to the supply,
+that the latch pulses reach the rail with at least 26 ps to spare at every
+corner and two crossings tried, that the latch cannot stick, and that the
+settling rule's 25 periods cover the coupling's slowest time constant of
+about 18 periods. The reviewer did not check area, extraction, noise,
+supply ramps or a shared supply.
+
+-----------------------------------------------
+5  Findings checked and left as they stand
 -----------------------------------------------
 
 The review also reported that a crossing miss listed in ``signoff/pending``

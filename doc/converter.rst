@@ -1,0 +1,253 @@
+.. ----------------------------------------------------------------------
+.. converter.rst
+.. CML-to-CMOS converter datasheet, SKY130
+.. ----------------------------------------------------------------------
+
+=======================
+CML-to-CMOS converter
+=======================
+
+-----------
+1  Design
+-----------
+
+The converter turns the interpolator core's differential output, which
+sits about 0.16 V under vdd and swings 30 to 60 mV, into the block's CMOS
+clock, and drives a fan-out of four ``sky130_fd_sc_hd__inv_4``. Its
+structure was chosen by the converter study,
+and every stage that gains the signal up to a near-rail swing has its
+speed set by a tail current from the bias input.
+
+Four resistor-loaded differential stages raise the swing, and they limit
+it, so the coupling behind them cannot take their offsets or an input duty
+error out of the duty cycle. An offset loop does that instead. The last
+stage's outputs are filtered far below 400 MHz and steer a small pair on
+the first stage's loads, which pulls the mean of the limited output, and
+with it the duty, back to the middle. MIM capacitors couple the last stage
+to two identical current-biased stages with PMOS mirror loads, one per
+output phase. The coupled inputs are biased through
+high resistors from a replica of a stage input device, which carries half
+a stage tail over a resistor, so the stage tails stay saturated at the
+slow corners while the stage outputs fall well under the next gate's
+trip point at the fast ones. Each stage output is squared by two
+inverters, and its rising edge makes a low pulse of five inverter delays.
+The pulse of the set stage sets a NAND latch and the pulse of the reset
+stage resets it, so both edges of the output start from the same kind of
+edge of two identical paths. The latch resets through two gates and sets
+through one, so the set pulse passes a transmission gate that stands in
+for the second gate. Two inverters buffer the latch output.
+
+The schematic comes from ``templates/sky130/converter.spice.j2`` with the
+sizes of ``sizes/sky130.toml``. The cell has no layout yet, so it is held
+on its schematic, and its layout items are not built.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - core output, about vdd - 0.16 V common mode
+   * - ibias
+     - input
+     - 20 uA sourced into the port by the block's bias mirror
+   * - out
+     - output
+     - CMOS clock, high while inp is above inn, into a fan-out of four
+
+The devices are given in the following table. Every tail is a mirror of
+the 2/0.5 um diode on ``ibias``, and every length not given is 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 32
+
+   * - Part
+     - Devices (W/L in um)
+     - Value
+   * - Gain stages, four
+     - NMOS pair 4/0.15, tail 8.5/0.5, ``res_high_po_0p69`` loads of L = 7.8
+     - 85 uA tail, 4.21 kOhm loads
+   * - Offset loop
+     - ``res_high_po_0p35`` of L = 320 into NMOS gates 5/5, NMOS pair 2/1,
+       tail 4/0.5
+     - 300 kOhm and about 0.2 pF (60 ns), 40 uA
+   * - Coupling
+     - ``cap_mim_m3_1`` 10 x 10, ``res_high_po_0p35`` of L = 160 to the bias
+     - 200 fF, 150 kOhm, 30.0 ns (12.0 periods)
+   * - Replica bias
+     - PMOS mirror 2/0.5, NMOS 2/0.15 diode over ``res_high_po_0p35`` of L = 16
+     - 20 uA, 15.8 kOhm
+   * - Set and reset stages
+     - NMOS pair 2/0.15, PMOS mirror 2/0.15, tail 4/0.5
+     - 40 uA tail
+   * - Squaring and pulse
+     - inverters 0.42/0.84, NAND2 0.84/0.84, five inverters a pulse
+     -
+   * - Matched delay
+     - transmission gate 0.42/0.84
+     -
+   * - Output buffer
+     - inverters 0.84/1.68 and 3/6
+     -
+
+The resistor values are the kit formula of the size table's lengths at
+the typical corner, and a test holds the coupling time constant above ten
+periods (finding V3). The loop's filter capacitors are MOS gates, because
+they only hold a mean and their bias dependence does not reach the signal,
+while the coupling uses the kit's linear MIM capacitor. The tails run 17
+to 29 % above their drawn ratio to the 2 um diode (finding Z2 of the
+design review), so the supply figures below are simulated, not taken from
+the ratios.
+
+-------------------------
+2  Testbench
+-------------------------
+
+``benches/sky130/converter.sp`` feeds the converter the core's own summed
+waveform (finding W1). Two ideal currents switched by the quadrature
+clocks at 400 MHz, weighted 16 - k and k units of 10 uA, flow into the
+resistor pair cell of this kit (2 kOhm a side, moving with the corner's
+resistor section) and 2.06 pF per node, the size table's core values,
+which a test holds. The converter, the core load with the bias current
+and the fan-out-of-four load each have their own supply. The run starts
+from an operating point with the clocks at their mean, so the coupling
+capacitors are precharged, and holds code 0 for 56 periods and every other
+code for 32, in order. Codes change an eighth of a period after an I edge,
+where the waves of adjacent codes nearly meet. The transient step is held
+to 5 ps, because the figures are differences of a few ps between edges.
+Scratch runs with the default step control, which are not kept, moved the
+spread by up to 3 ps.
+
+The post script (``python -m nagphasecells post-converter``) takes each
+code's figures from the period that ends two periods before the code
+changes, because the converter's output edge lags its stimulus edge and
+its linear stages still integrate after it. The delay runs from the
+stimulus's rising zero crossing to the next rising crossing of out at
+vdd / 2, and the duty is taken over the output cycle that ends at that
+edge. A code has settled when the delay moved by at most 0.5 ps over the
+last four periods and the steps still to come, summed as a geometric
+series whose ratio is the measured one but never slower than a time
+constant of 25 periods, add up to at most 0.5 ps. The slowest time
+constant is the coupling's at its slowest corner, about 18 periods at
+ss_hot (the design review, section 4), and a test holds the stated 25
+periods above twice the coupling's typical value. The offset loop's filter
+is about 25 periods open, and its gain of about 1.7 (the converter study,
+section 5) closes it to about 9, so the coupling stays the slowest. The
+supply current is the mean over the last four measured periods. The
+script prints duty_pct and delay_ps for every code,
+delay_spread_ps (largest minus smallest delay), delay_step_ps (largest
+difference between adjacent codes, code 15 to code 0 included),
+set_reset_ps (set path less reset path, per code) and idd_ua (largest over
+the codes), and fails, naming the code, when a code has not settled or an
+edge is missing. Its tests check one delay against a hand calculation, a
+first-order RC low-pass on a ramp, whose delay equals its time constant,
+from an exact solution and from an ngspice run.
+
+-------------------------
+3  Results
+-------------------------
+
+The results at the six locked corners are given in the following table.
+They come from ``signoff sim signoff/interpolator_sky130.toml converter
+--schematic -j 3`` (signoff 1.6c) on the build of this revision, at 50 %
+input duty. The converter rows are stretch rows of the project (47 to
+53 % duty, 5.9 ps of spread and 3.1 ps of step), so they are printed and
+gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 12 12 14 14 14
+
+   * - Corner
+     - Delay (ps)
+     - Spread (ps)
+     - Step (ps)
+     - Duty (%)
+     - Set less reset (ps)
+     - Supply (uA)
+   * - tt
+     - 517.3 to 522.1
+     - 4.71
+     - 2.62 (0 to 1)
+     - 49.67 to 49.68
+     - 8.0 to 8.2
+     - 634.4
+   * - ss_cold
+     - 659.9 to 664.5
+     - 4.59
+     - 2.64 (0 to 1)
+     - 49.42 to 49.43
+     - 14.3 to 14.5
+     - 632.7
+   * - ss_hot
+     - 693.9 to 700.9
+     - 6.93
+     - 3.14 (0 to 1)
+     - 49.59
+     - 10.1 to 10.2
+     - 604.6
+   * - ff_cold
+     - 385.3 to 389.0
+     - 3.75
+     - 2.06 (0 to 1)
+     - 49.78 to 49.79
+     - 5.3 to 5.6
+     - 662.2
+   * - nfast_pslow_hot
+     - 598.6 to 604.5
+     - 5.95
+     - 2.93 (0 to 1)
+     - 49.61
+     - 9.6 to 9.7
+     - 586.8
+   * - nslow_pfast_cold
+     - 450.3 to 454.3
+     - 4.04
+     - 2.53 (0 to 1)
+     - 49.72 to 49.73
+     - 6.9 to 7.1
+     - 687.0
+
+The duty cycle holds 49.4 to 49.8 % at every corner and code. The delay is
+smallest at code 2 and largest at code 15 at every corner. The spread row
+is missed at ss_hot by 1.03 ps and at nfast_pslow_hot by 0.05 ps, and the
+step row at ss_hot by 0.04 ps. Without the offset loop the same sizes met
+all three rows at every corner (5.64 ps and 2.53 ps at ss_hot), so the loop
+costs about 1.3 ps of spread at the hot corners. The set path is 5 to
+15 ps slower than the reset path, which costs at most 0.6 % of duty.
+
+With 1 % input duty error both ways (``--at input_duty=0.49,0.51`` on the
+same command), the duty stays within 47.60 % (ss_cold, 51 % input) and
+51.44 % (ff_cold, 49 % input) over the six corners and 16 codes, against
+44.8 to 54.6 % at tt for the same sizes without the loop (the converter
+study, section 5). The spread and step are not held at an input duty
+error, where the stimulus itself is no longer symmetric.
+
+The supply current is 634 uA at tt, 234 uA over the 400 uA share of the
+plan, because the fourth gain stage, its current and the offset loop are
+what hold the spread and the duty (the converter study, sections 4 and 5).
+It does not hold the bias reference, which the block's bias mirror
+carries.
+
+-------------------------
+4  Not run
+-------------------------
+
+The converter has no layout, so DRC, LVS, extraction and a LEF are not
+run, and the results above are on the schematic with ideal core currents.
+Mismatch samples and input duty error are not part of the converter rows
+and are not run in CI. The converter study ran 20 mismatch samples at tt,
+where the duty spans 45.2 to 56.0 % (section 5 of the study), which the
+SKY130 interpolator row of ``signoff/pending`` carries. The crossing
+corners, run outside CI with ``make crossings KIT=sky130``, miss the
+spread and step rows at the two hot crossings at the lowest supply, which
+a crossing row of ``signoff/pending`` carries.

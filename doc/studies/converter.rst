@@ -1,0 +1,403 @@
+.. ----------------------------------------------------------------------
+.. converter.rst
+.. Converter structure study, SKY130 and one SG13G2 run
+.. ----------------------------------------------------------------------
+
+============================
+Converter structure study
+============================
+
+-----------
+1  Design
+-----------
+
+The CML-to-CMOS converter takes the interpolator core's differential
+output, about 0.16 V under vdd with 30 to 60 mV of swing, to a CMOS clock
+into a fan-out of four. Its delay must not change with the code by more
+than its share of the linearity budget (5.9 ps of spread and 3.1 ps of
+step between adjacent codes), and its duty must stay within 47 to 53 %.
+Both are stretch rows of the project, and the block's own rows decide.
+
+The chosen structure has four resistor-loaded gain stages, each biased
+from the converter's ``ibias`` input, an offset loop around them, MIM
+coupling into two identical mirror-loaded stages, and a NAND latch that
+the rising edges of those stages set and reset through pulses, with a
+transmission gate as the matched delay of the set path. Its datasheet is
+the converter datasheet. It was chosen because it is the structure of this study
+that holds the duty at every locked corner and over an input duty error of
+1 % both ways, with the least spread and step of those that do. It misses
+the spread row at ss_hot (6.93 ps) and nfast_pslow_hot (5.95 ps) and the
+step row at ss_hot (3.14 ps), and draws 634 uA at tt. Every stage that
+gains the signal up to a near-rail swing has its speed set by a tail current, and
+the inverters only square a signal that swings from under 0.25 V to the
+supply.
+
+Three findings shaped it. The plan's named structure, with one
+preamplifier in front of the coupling, is too slow at ss_cold, where its
+delay spreads by 42 ps (section 3). Gain before the coupling removes that,
+but a limiting chain in front of the coupling passes offsets and input
+duty error straight to the output duty, which the design review found
+(finding Z1) and section 5 measures. The offset loop restores the duty
+over an input duty error, only in part over mismatch, and costs about
+1.3 ps of spread at ss_hot.
+
+-----------
+2  Method
+-----------
+
+Every structure runs on the converter testbench ``benches/sky130/converter.sp``
+(the converter datasheet, section 2). It feeds the converter the core's own
+summed waveform for all 16 codes, from ideal currents weighted 16 - k and
+k units of 10 uA into the kit's resistor pair and 2.06 pF per node, holds
+each code until it settles, and drives a fan-out of four
+``sky130_fd_sc_hd__inv_4``. The post script prints the delay and duty of
+every code, the spread and the largest step, and fails a code that has
+not settled or misses an edge.
+
+The structures are cells of the study configuration
+``studies/converter/sky130.toml``. The candidates A, C and C2 are
+hand-written netlists in ``studies/converter/``. The lever variants are
+rendered from the project's template with size overrides by
+``studies/converter/benches.py``, which also writes the study's bench
+decks from the main bench, and a pytest case holds them to what it
+writes. ``studies/converter/results_sky130.md`` gives every command line
+and every figure of the study runs. All runs are on the schematic with
+signoff 1.6c. The corner names are those of the locked limits, and the
+crossing corners are those of ``signoff/crossings_sky130.toml``.
+
+----------------------------------
+3  Structures at three corners
+----------------------------------
+
+The structures are compared at ss_cold, tt and ff_cold in the following
+table. A is the plan's first converter (preamplifier with res_high_po
+loads, AC coupling into self-biased inverters). One is the plan's named
+latch structure, one preamplifier of 160 uA with 6 kOhm loads in front of
+the coupling, the mirror-loaded stages and the latch. C and C2 are this
+study's own choices, the same front end as three with one mirror-loaded
+stage and inverters (C), or a stage of three mirrors (C2), and no latch.
+Three is the latch structure with three gain stages. Current is the
+converter's own supply current at tt, and each cell gives spread / step in
+ps and the duty range in %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 24 24 10
+
+   * - Structure
+     - ss_cold
+     - tt
+     - ff_cold
+     - tt (uA)
+   * - A
+     - refused: out stops toggling at codes 2 to 14
+     - 37.85 / 11.29, 50.5 to 50.6
+     - 15.28 / 4.98, 49.1 to 49.3
+     - 353
+   * - one
+     - 42.00 / 19.44, 49.4
+     - 8.77 / 3.45, 49.7
+     - 15.22 / 8.33, 49.7 to 49.8
+     - 383
+   * - C
+     - 10.02 / 5.59, 52.5 to 52.9
+     - 12.62 / 7.32, 46.9 to 47.2
+     - 8.39 / 6.05, 44.0 to 44.3
+     - 337
+   * - C2
+     - 20.81 / 10.40, 46.7 to 47.2
+     - 12.28 / 4.67, 51.2 to 51.5
+     - 11.99 / 5.57, 53.2 to 53.5
+     - 366
+   * - three
+     - 6.34 / 3.64, 49.4
+     - 5.93 / 2.42, 49.7
+     - 4.95 / 2.28, 49.8
+     - 438
+
+Candidate A fails as finding X1 predicted, and worse: at ss_cold its first
+inverter carries about 1 uA at its trip point, the output stops crossing
+vdd / 2 at codes 2 to 14, and the post script refuses the run. Its spread
+at tt is 38 ps. The self-biased inverters are therefore rejected.
+
+The named structure (one) holds the duty, which the latch structure is
+for, but with a single preamplifier in front of them the mirror-loaded
+stages do not switch fully near the crossing, and their output follows the
+shape of the wave before it. At ss_cold, where their current buys the
+least speed, that memory spreads the delay by 42 ps.
+
+Candidates C and C2 use less current, but a single stage makes both output
+edges take different paths, and the duty moves from 52.9 % at ss_cold to
+42.7 % at nfast_pslow_hot (C) or from 46.7 % to 53.5 % (C2). Section 3.5
+of the plan predicted the failure, but the runs show that its cause is
+the distance between the stage's balance level and the next gate's trip
+point on a slow edge, more than the mirror's pole. Both are rejected.
+
+The section 3.4 hand estimate asks for about 50 ps of loaded time
+constant in the linear stages. The chosen structure's delay dips at code 2
+at every corner, which the estimate places at a time constant of about
+80 ps, so the estimate holds in form but the structure that meets the
+rows is not near its figure: the chain limits early, and the estimate
+leaves that out.
+
+------------------------
+4  Levers for the spread
+------------------------
+
+Three gains the swing so that the mirror-loaded stages switch, but at the
+hot corners its chain is still linear when the core's slope changes after
+the crossing, and the logic after the stages turns the slower stage edges
+into later output at codes 12 to 15. The levers tried are given in the
+following table at the two hot corners, as spread / step in ps, with the
+supply current at ss_hot. Figures over the limits are missed by the amount
+shown. Variants without a loop are rendered from the template with the
+overrides that ``benches.py`` lists; chosen without loop is the chosen
+sizes with the offset loop left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 26 18
+
+   * - Variant
+     - ss_hot
+     - nfast_pslow_hot
+     - Supply (uA)
+   * - three
+     - 9.37 / 4.89 (3.47, 1.79 over)
+     - 7.48 / 3.28 (1.58, 0.18 over)
+     - 416
+   * - three, tails 10 um, loads 6.5 um
+     - 6.53 / 4.27 (0.63, 1.17 over)
+     - 5.81 / 2.73
+     - 518
+   * - four stages at three's sizes
+     - 7.49 / 3.19 (1.59, 0.09 over)
+     - 6.59 / 3.03 (0.69 over)
+     - 492
+   * - four, tails 8.5 um, loads 7.8 um
+     - 5.99 / 2.65 (0.09 over)
+     - 5.28 / 2.55
+     - 560
+   * - chosen without loop (and 10 x 10 um coupling, 16 um replica resistor)
+     - 5.64 / 2.53
+     - 4.71 / 2.28
+     - 565
+
+More current at equal gain shortens the chain's delay, but the step stays
+over its row. A fourth stage doubles the chain gain at about the same
+delay. Scratch runs, which are not kept, split the ss_hot delay at the set
+stage's output and found that the logic after the stages carried 3.4 ps of
+the spread with three stages and 1.3 ps with four, and that a cascode on
+the mirror-loaded stages' inputs did not help. The study
+does not separate the larger coupling capacitor from the longer replica
+resistor. The replica resistor went from 12 to 16 um because at 12 um the
+stage tails were left 11 to 18 mV from triode at the hot corners.
+
+-------------------------------
+5  Offset loop and input duty
+-------------------------------
+
+A limiting chain in front of the coupling squares the wave before the
+capacitors see it, so they only re-centre a square wave whose crossings
+are already fixed (finding Z1). The chosen sizes without the loop give the
+following duty at tt with 1 % input duty error both ways, against 49.7 %
+at 50 %. The rows come from the study bench ``converter_no_loop`` and from
+the main bench with the loop, both with ``--at input_duty=0.49,0.51``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Converter
+     - 49 % input duty
+     - 51 % input duty
+   * - Without loop
+     - 54.24 to 54.58
+     - 44.77 to 45.11
+   * - With loop
+     - 51.16 to 51.32
+     - 48.03 to 48.19
+
+The loop takes the error of the 51 % case from 5.06 % to 1.89 % at tt, so
+its gain is about 1.7. A stronger loop, with more pair current or gain in
+the filter, is the lever where the block's duty budget runs short.
+
+The loop filters the last stage's outputs through 300 kOhm into 25 um2
+MOS gates (about 60 ns) and steers a 2/1 um pair of 40 uA on the first
+stage's loads, so that the mean of the limited output, and with it the
+duty, is pulled back. A MOS capacitor serves here because the filter only
+holds a mean, and its bias dependence does not reach the signal, while
+the coupling keeps the kit's MIM capacitor, which is linear. The loop's
+own residual is its pair's offset, referred to the limited swing. Over the
+six locked corners with the loop, the duty stays within 47.60 % (ss_cold,
+51 % input) and 51.44 % (ff_cold, 49 % input). A filter of 120 ns
+(7 x 7 um gates) gave 0.12 ps less spread at ss_hot in a run that is not
+kept, but its loop did not settle within the bench's holds at 49 and 51 %
+input duty, and the block's duty bench will step input duty too, so the
+60 ns filter was kept.
+
+Over mismatch, 20 fixed-seed samples at tt on the converter alone
+(``signoff sim signoff/interpolator_sky130.toml converter --schematic
+--corner tt --samples 20 -j 3``) gave a duty of 45.18 to 56.05 % over the
+samples and codes (sigma 2.64 %), a spread of 3.92 to 11.55 ps and a step
+of 1.98 to 7.06 ps. Every sample settled. Without the loop the design
+review's six samples spanned 41.6 to 61.6 %. The loop gain of about 1.7 is
+too low for the mismatch rows that the block must meet later (45 to 55 %
+in every sample), and the converter's own 47 to 53 % is missed in this
+run. The first stage's input pair (4/0.15 um, about 6.6 mV sigma from the
+sizing study's C1) sets most of the error. A loop that senses the latch's
+two outputs, whose means differ by vdd x (2D - 1), would see about five
+times the signal of the limited chain and take the latch's own asymmetry
+out too, but it needs its pair biased near vdd / 2 and was not built in
+this study. The shortfall stands in the SKY130 interpolator row of
+``signoff/pending``.
+
+---------------------------------
+6  Chosen structure, all corners
+---------------------------------
+
+The chosen structure meets converter_duty at every locked corner. It
+misses converter_delay_spread at ss_hot (6.93 ps) and nfast_pslow_hot
+(5.95 ps) against 5.9 ps, and converter_delay_step at ss_hot (3.14 ps)
+against 3.1 ps. The figures at every corner are given in
+the converter datasheet, section 3. The crossing corners of
+``signoff/crossings_sky130.toml`` (``make crossings KIT=sky130 JOBS=3``)
+gave the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 18 20
+
+   * - Crossing
+     - Spread (ps)
+     - Step (ps)
+     - Duty (%)
+     - Supply (uA)
+   * - ss, 1.62 V, -40 C, low passives
+     - 3.49
+     - 1.75
+     - 49.38 to 49.39
+     - 632.8
+   * - ff, 1.98 V, -40 C, high passives
+     - 3.75
+     - 2.96
+     - 49.78 to 49.79
+     - 661.8
+   * - ff, 1.62 V, 125 C, low passives
+     - 7.71
+     - 3.84
+     - 50.07 to 50.08
+     - 596.1
+   * - sf (fast NMOS), 1.98 V, -40 C
+     - 3.89
+     - 2.71
+     - 49.42 to 49.43
+     - 651.6
+   * - fs (slow NMOS), 1.62 V, 125 C
+     - 6.26
+     - 2.79
+     - 49.98
+     - 611.2
+
+The duty holds at every crossing. The spread and step are missed at the
+two hot crossings at the lowest supply, as at the hot locked corners,
+because the gain chain is slowest there. These misses stand in
+``signoff/pending`` as a crossing row.
+
+The supply current is 634 uA at tt against the 400 uA share of the plan
+(section 3.1 of the plan: preamplifier, converter and output buffer). The
+fourth gain stage, its current and the offset loop take it there. With
+the plan's other figures the block's total at tt comes to about 1.15 mA
+against the limit of 1.5 mA, so the plan's margin of 39 % falls to about
+23 %.
+
+With the coupling shortened to one period (study bench ``converter_short``,
+``signoff sim studies/converter/sky130.toml converter_short --schematic
+--corner tt,ss_cold,ss_hot,ff_cold -j 2``), the spread and step are
+4.48 / 2.73 ps at tt, 4.12 / 2.74 ps at ss_cold, 5.61 / 2.96 ps at ss_hot
+and 5.09 / 3.15 ps at ff_cold, against 4.71 / 2.62, 4.59 / 2.64,
+6.93 / 3.14 and 3.75 / 2.06 ps with twelve periods. The coupling now acts
+on a squared wave, so the bend of finding V3, which a linear wave shows,
+does not appear. A shorter coupling trades spread at the hot corners
+against spread at ff_cold, and twelve periods were kept for the plan's
+rule.
+
+--------------------------
+7  Operating point
+--------------------------
+
+The operating point of the chosen converter at the six corners is given
+in ``studies/converter/results_sky130.md``, section 4, from the study's op
+bench (``signoff sim studies/converter/sky130.toml op --schematic -j 2``).
+The gain-stage tails carry 89.7 to 109.6 uA, the set and reset stage tails
+38.6 to 41.7 uA and the loop's tail 40.5 to 44.6 uA. The stage_bias and
+coupled inputs sit at 1.04 to 1.20 V, and the loop's filter nodes at the
+last stage's common mode, 1.38 to 1.80 V, with no difference at the
+balanced operating point. The gain at 400 MHz to the coupled inputs is 16
+(nfast_pslow_hot) to 71 (ss_cold), and the first stage alone gains 2.1 to
+3.1. The stage outputs swing from 0.11 to 0.23 V up to within 8 mV of the
+supply at codes 0 and 8, well past the squaring inverters' trip points.
+The loop lowers the first stage's common mode by 77 to 102 mV and leaves
+the gains within 3 %.
+
+-------------
+8  SG13G2
+-------------
+
+The structure was sized by hand for SG13G2 (sg13_lv devices, rppd,
+cap_cmim, 1.08 to 1.32 V) in ``studies/converter/sg13g2/`` and run on the
+SG13G2 core's waveform (1.56 kOhm, 2.64 pF) with
+``signoff sim studies/converter/sg13g2/study.toml converter --schematic
+--corner ss_cold,tt,ff_cold,nfast_pslow_hot -j 2``. It has four gain
+stages of 60 uA and no offset loop yet. The results are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 18 18 22
+
+   * - Corner
+     - Duty (%)
+     - Spread (ps)
+     - Step (ps)
+     - Supply (uA)
+   * - ss_cold
+     - 50.34 to 50.35
+     - 29.03
+     - 10.38 (15 to 0)
+     - 421
+   * - tt
+     - 50.22
+     - 26.07
+     - 8.56 (15 to 0)
+     - 476
+   * - ff_cold
+     - 50.20 to 50.21
+     - 21.25
+     - 6.26 (15 to 0)
+     - 517
+   * - nfast_pslow_hot
+     - 50.02 to 50.03
+     - 27.30
+     - 8.35 (15 to 0)
+     - 469
+
+The structure switches at every code at ss_cold, where each stage output
+swings at least 0.39 V past the next gate's trip point and every tail has
+at least 0.125 V over its saturation voltage, so it can work on the second
+kit. It misses the spread and step rows by far. Scratch runs, not kept,
+gave 16.2 ps at ss_cold with 103 uA gain stages. SG13G2's sizing, its
+offset loop and its rows are the SG13G2 converter issue's work.
+
+------------------
+9  Not run
+------------------
+
+The study is on schematics with ideal core currents. No structure was
+extracted, and the converter has no layout. Candidates A, C and C2 were
+run at the corners of section 3 only, and the lever variants at the hot
+corners only (three at all six). The input duty error and the mismatch
+samples were run on the chosen structure and, for input duty, on the
+chosen sizes without the loop, at the corners that section 5 names. The
+converter's supply current, and so its bias currents, were not traded
+against the block's other stages.

@@ -22,6 +22,7 @@ The cells built so far are listed in the following table.
 | cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 | cross_quad_nmos, cross_quad_pmos | SG13G2 | the same pairs at the SG13G2 core pair's size | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst, section 4) |
 | resistor_pair | SKY130, SG13G2 | two 2 kOhm (SKY130) or 1.56 kOhm (SG13G2) poly resistors of two segments each, interdigitated with dummies, series straps by the router, in a substrate ring | DRC, LVS and extraction pass in sign-off, and the own value and match check passes (doc/resistor_pair.rst) |
+| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; its testbench meets the converter's duty, spread and step rows at the six corners on the schematic (doc/converter.rst, doc/studies/converter.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
 codes the noise and mismatch rules of the group's lecture notes and reads
@@ -50,6 +51,11 @@ cell and ring, when a ring is missing, open, does not enclose its devices
 `python -m nagphasecells check-lu-b --kit sg13g2` and `check-wide-metal`
 measure the SG13G2 latch-up tie reach (LU.b) and the space beside wide
 metal on every built cell, and exit non-zero when a rule fails.
+`python -m nagphasecells post-converter` is the converter bench's post
+script, which `signoff` runs in each run folder (doc/converter.rst).
+`make crossings KIT=sky130` runs the tail and converter benches on the
+schematic at the crossing corners of `signoff/crossings_sky130.toml`,
+outside `make check`.
 `python -m nagphasecells check-current-density --kit sky130` holds every
 strap and via that the strap router drew to the kit's current limits at
 125 C (doc/router.rst).
@@ -112,7 +118,7 @@ an empty `build/study` folder they took 160 s on 8 cores.
 | sizes/ | size tables read by both schematic and layout |
 | templates/ | netlist templates, one folder per kit |
 | benches/ | ngspice testbenches, one folder per kit |
-| studies/ | ngspice decks of the sizing studies, their runner and the committed results |
+| studies/ | ngspice decks of the sizing studies, their runner and the committed results; the converter structure study (studies/converter) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the patches of the planted faults; tests/fixtures is for files from elsewhere, and holds none yet, so it is not in the repository |
