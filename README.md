@@ -86,27 +86,32 @@ substitute package is used.
 
 CI must end within 60 minutes. The measured times of `.ci/run` on a clean
 clone with an empty HOME are given in the following table, in seconds,
-with four cells built on each kit (weight DAC, two cross-quad pairs and the
-resistor pair). Both columns are runs made before this table was written,
-on a revision whose layouts, netlists and benches equal this one's; the
-2-core column is pinned to two cores with `taskset -c 0,1` and runs
-`signoff run -j 2`.
+with four cells laid out on each kit (weight DAC, two cross-quad pairs and
+the resistor pair) and the SKY130 converter on its schematic. Both columns
+are runs of the revision before this table was written, whose layouts,
+netlists and benches equal this one's; the 2-core column is pinned to two
+cores with `taskset -c 0,1` and runs `signoff run -j 2`.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
-| Install (venv and pip) | 19 | 21 |
-| Build | 1 | 1 |
-| pytest | 26 | 21 |
-| `signoff run signoff/interpolator_sky130.toml` | 23 | 48 |
-| `signoff run signoff/interpolator_sg13g2.toml` | 32 | 71 |
-| Total | 102 | 163 |
+| Install (venv and pip) | 18 | 14 |
+| Build | 1 | 0 |
+| pytest | 31 | 28 |
+| `signoff run signoff/interpolator_sky130.toml` | 207 | 602 |
+| `signoff run signoff/interpolator_sg13g2.toml` | 22 | 60 |
+| Total | 280 | 705 |
 
-The spec check (the tail bench at six corners with 40 samples each) and
-the three planted faults take most of the sign-off time. Of pytest, about
-13 s is one test that runs a study deck three times to show that a seed
-repeats its draws, and a few seconds go to `signoff extract` of the two
-resistor pairs. The sizing studies (`make study`) are not part of CI; from
-an empty `build/study` folder they took 160 s on 8 cores.
+The converter bench takes most of the SKY130 sign-off time: a transient of
+536 periods at a 5 ps step for each of the six corners, about 3.5 minutes
+each on one core. The tail bench at six corners with 40 samples each and
+the three planted faults take most of the rest. Of pytest, about 13 s is
+one test that runs a study deck three times to show that a seed repeats
+its draws, and a few seconds go to `signoff extract` of the two resistor
+pairs and one ngspice run of an RC low-pass. The sizing studies (`make
+study`), the converter study (`studies/converter`) and the crossing runs
+(`make crossings KIT=sky130`, about 4 minutes on 8 cores) are not part of
+CI; from an empty `build/study` folder the sizing studies took 160 s on 8
+cores.
 
 ## 5 Repository
 
