@@ -344,8 +344,9 @@ the gains within 3 %.
 8  SG13G2
 -------------
 
-The structure was sized by hand for SG13G2 (sg13_lv devices, rppd,
-cap_cmim, 1.08 to 1.32 V) in ``studies/converter/sg13g2/`` and run on the
+The structure was sized for SG13G2 outside the sizing code (sg13_lv
+devices, rppd, cap_cmim, 1.08 to 1.32 V) in ``studies/converter/sg13g2/``
+and run on the
 SG13G2 core's waveform (1.56 kOhm, 2.64 pF) with
 ``signoff sim studies/converter/sg13g2/study.toml converter --schematic
 --corner ss_cold,tt,ff_cold,nfast_pslow_hot -j 2``. It has four gain
