@@ -217,13 +217,143 @@ gate nothing.
      - 6.9 to 7.1
      - 687.0
 
+The delay of each code, in ps, is given in the following table from the
+same run. The duty of every code lies within the corner's range above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - nfast_pslow_hot
+     - nslow_pfast_cold
+   * - 0
+     - 521.00
+     - 663.26
+     - 698.08
+     - 388.95
+     - 602.59
+     - 453.81
+   * - 1
+     - 518.38
+     - 660.62
+     - 694.94
+     - 386.89
+     - 599.66
+     - 451.28
+   * - 2
+     - 517.35
+     - 659.91
+     - 693.93
+     - 385.30
+     - 598.55
+     - 450.25
+   * - 3
+     - 518.32
+     - 660.58
+     - 694.48
+     - 386.56
+     - 599.43
+     - 450.99
+   * - 4
+     - 519.13
+     - 661.46
+     - 695.42
+     - 387.78
+     - 600.56
+     - 452.21
+   * - 5
+     - 519.88
+     - 662.14
+     - 696.29
+     - 388.36
+     - 601.51
+     - 452.85
+   * - 6
+     - 520.38
+     - 662.54
+     - 696.91
+     - 388.64
+     - 602.22
+     - 453.21
+   * - 7
+     - 520.62
+     - 662.81
+     - 697.38
+     - 388.74
+     - 602.67
+     - 453.41
+   * - 8
+     - 520.67
+     - 662.93
+     - 697.68
+     - 388.84
+     - 602.92
+     - 453.57
+   * - 9
+     - 520.87
+     - 662.96
+     - 697.88
+     - 388.93
+     - 603.04
+     - 453.54
+   * - 10
+     - 521.00
+     - 663.09
+     - 697.95
+     - 388.80
+     - 603.11
+     - 453.45
+   * - 11
+     - 520.91
+     - 663.16
+     - 698.07
+     - 388.90
+     - 603.12
+     - 453.71
+   * - 12
+     - 521.06
+     - 663.09
+     - 698.48
+     - 388.84
+     - 603.12
+     - 453.51
+   * - 13
+     - 521.12
+     - 663.36
+     - 699.37
+     - 388.99
+     - 603.50
+     - 453.73
+   * - 14
+     - 521.67
+     - 663.75
+     - 700.60
+     - 388.94
+     - 604.20
+     - 453.69
+   * - 15
+     - 522.06
+     - 664.50
+     - 700.86
+     - 389.05
+     - 604.50
+     - 454.30
+
 The duty cycle holds 49.4 to 49.8 % at every corner and code. The delay is
 smallest at code 2 and largest at code 15 at every corner. The spread row
 is missed at ss_hot by 1.03 ps and at nfast_pslow_hot by 0.05 ps, and the
 step row at ss_hot by 0.04 ps. Without the offset loop the same sizes met
 all three rows at every corner (5.64 ps and 2.53 ps at ss_hot), so the loop
 costs about 1.3 ps of spread at the hot corners. The set path is 5 to
-15 ps slower than the reset path, which costs at most 0.6 % of duty.
+15 ps slower than the reset path, which costs at most 0.6 % of duty. The
+sign-off run of ``make check``, whose core load is the extracted resistor
+pair, printed 6.98 ps of spread and 3.19 ps of step at ss_hot, and the same
+rows met and missed.
 
 With 1 % input duty error both ways (``--at input_duty=0.49,0.51`` on the
 same command), the duty stays within 47.60 % (ss_cold, 51 % input) and
