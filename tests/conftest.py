@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import copy
+import importlib.util
 
 import klayout.db as db
 import pytest
@@ -42,3 +43,11 @@ def flat_region(drawing, cell, key):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index))
+
+
+def load_script(path, name):
+    """A study script of the repository, loaded as a module under the given name."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import copy
-import importlib.util
 import re
 import tomllib
 from pathlib import Path
@@ -13,6 +12,8 @@ import pytest
 
 from nagphasecells.blocks import converter
 from nagphasecells.sizes import load_sizes
+
+from conftest import load_script
 
 ROOT   = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "studies" / "converter" / "benches.py"
@@ -31,10 +32,7 @@ SET_BY = {"gain.tail_w_um":         (r"Xgain\d+_tail", "W={:.3f}"),
 
 @pytest.fixture(scope="module")
 def benches():
-    spec = importlib.util.spec_from_file_location("converter_study_benches", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT, "converter_study_benches")
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import functools
-import importlib.util
 import math
 import re
 import sys
@@ -15,6 +14,8 @@ import pytest
 from nagphasecells.sizes import load_sizes
 from nagphasecells.sizing import SizingError, design
 from nagphasecells.sizing.results import RESULTS_FOLDER, load_results
+
+from conftest import load_script
 
 STUDIES = Path(__file__).resolve().parent.parent / "studies"
 SCRIPT = STUDIES / "noise_lengths.py"
@@ -32,16 +33,13 @@ HAND_RULES = [
 ]
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("noise_lengths", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def load_noise_lengths():
+    return load_script(SCRIPT, "noise_lengths")
 
 
 @pytest.fixture(scope="module")
 def lengths():
-    return load_script()
+    return load_noise_lengths()
 
 
 @pytest.fixture
@@ -84,7 +82,7 @@ def committed_figures():
 def test_script_imports_as_the_other_study_scripts(monkeypatch):
     monkeypatch.setattr(sys, "path", [entry for entry in sys.path if Path(entry or ".").resolve() != STUDIES])
     monkeypatch.delitem(sys.modules, "run", raising=False)
-    assert load_script().KIT == "sky130"
+    assert load_noise_lengths().KIT == "sky130"
 
 
 # ----------------------------------------------------------------------

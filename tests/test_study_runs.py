@@ -3,7 +3,6 @@
 # Study runs repeat exactly with their seed
 # ----------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -11,15 +10,14 @@ import pytest
 
 from nagphasecells.sizing.spice_raw import read_raw
 
+from conftest import load_script
+
 RUNNER = Path(__file__).resolve().parent.parent / "studies" / "run.py"
 
 
 @pytest.fixture(scope="module")
 def runner():
-    spec = importlib.util.spec_from_file_location("study_runner", RUNNER)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(RUNNER, "study_runner")
 
 
 def smallest_pmos_run(runner, seed):

@@ -23,14 +23,16 @@ from the converter's ``ibias`` input, an offset loop around them, MIM
 coupling into two identical mirror-loaded stages, and a NAND latch that
 the rising edges of those stages set and reset through pulses, with a
 transmission gate as the matched delay of the set path. Its datasheet is
-the converter datasheet. It was chosen because it is the structure of this study
-that holds the duty at every locked corner and over an input duty error of
-1 % both ways, with the least spread and step of those that do. It misses
-the spread row at ss_hot (6.93 ps) and nfast_pslow_hot (5.95 ps) and the
-step row at ss_hot (3.14 ps), and draws 634 uA at tt. Every stage that
-gains the signal up to a near-rail swing has its speed set by a tail current, and
-the inverters only square a signal that swings from under 0.25 V to the
-supply.
+the converter datasheet. The same sizes without the offset loop met all
+three rows at every locked corner, but let a 1 % input duty error move
+the output duty to 44.8 %. The chosen structure holds the duty at every
+locked corner and over that error both ways, and misses the spread row at
+ss_hot (6.93 ps) and nfast_pslow_hot (5.95 ps) and the step row at ss_hot
+(3.14 ps). It draws 634 uA at tt. The plan's named structure was not run
+at an input duty error, and misses the spread row by far at ss_cold. Every
+stage that gains the signal up to a near-rail swing has its speed set by
+a tail current, and the inverters only square a signal that swings from
+under 0.25 V to the supply.
 
 Three findings shaped it. The plan's named structure, with one
 preamplifier in front of the coupling, is too slow at ss_cold, where its
@@ -231,10 +233,11 @@ the coupling keeps the kit's MIM capacitor, which is linear. The loop's
 own residual is its pair's offset, referred to the limited swing. Over the
 six locked corners with the loop, the duty stays within 47.60 % (ss_cold,
 51 % input) and 51.44 % (ff_cold, 49 % input). A filter of 120 ns
-(7 x 7 um gates) gave 0.12 ps less spread at ss_hot in a run that is not
-kept, but its loop did not settle within the bench's holds at 49 and 51 %
-input duty, and the block's duty bench will step input duty too, so the
-60 ns filter was kept.
+(7 x 7 um gates) gave 0.13 ps less spread at ss_hot, but at 49 and 51 %
+input duty its loop did not settle within the bench's holds at any
+corner, and the block's duty bench will step input duty too, so the 60 ns
+filter was kept. The runs of this section, with their commands, are
+recorded in ``studies/converter/results_sky130.md``, section 5.4.
 
 Over mismatch, 20 fixed-seed samples at tt on the converter alone
 (``signoff sim signoff/interpolator_sky130.toml converter --schematic
@@ -299,8 +302,9 @@ gave the figures of the following table.
      - 49.98
      - 611.2
 
-The duty holds at every crossing. The spread and step are missed at the
-two hot crossings at the lowest supply, as at the hot locked corners,
+The duty holds at every crossing. The spread is missed at the two hot
+crossings at the lowest supply and the step at the ff one, as at the hot
+locked corners,
 because the gain chain is slowest there. These misses stand in
 ``signoff/pending`` as a crossing row.
 

@@ -31,7 +31,7 @@ Two earlier versions of the chosen converter are kept for comparison. The follow
 | 7 x 7 um filter | 7 x 7 um filter capacitors, about 120 ns | 8663b133b03a0636 | 3.1, 3.5 |
 | without offset loop | none | c672e2c62fa2b014 | 3.1, 3.5, 4, 5.3 |
 
-The settling test assumes 25 periods for the 7 x 7 um filter version as well, whose filter is about 48 periods. The netlist without the offset loop is the one that benches.py renders for variant no_loop before renaming it. The variants of the lever trail have no offset loop either, and variants one and no_loop have no figures in this revision. The candidates have no latch, so their decks write no latch stage columns and print no set-to-reset difference. Every generated deck keeps the main bench's setup line, so the settling test assumes a slowest time constant of 25 periods for every structure.
+The settling test assumes 25 periods for the 7 x 7 um filter version as well, whose filter is about 48 periods. The netlist without the offset loop is the one that benches.py renders for variant no_loop before renaming it. The variants of the lever trail have no offset loop either, and variants one and no_loop have their figures in section 5.4. The candidates have no latch, so their decks write no latch stage columns and print no set-to-reset difference. Every generated deck keeps the main bench's setup line, so the settling test assumes a slowest time constant of 25 periods for every structure.
 
 The main bench gained an input_duty parameter, set to 0.5, after the runs without the offset loop in section 3.1 had read it, and after the decks run in sections 3.2 to 3.4 and in section 3.5 without the loop had been written from it. The committed bench decks were then written again from the new version, so each differs from the deck that those runs read by that parameter line and by its two clock pulse lines, which give the same pulse width. The main bench's comments changed again after the runs with 7 x 7 um filter capacitors had started and before the runs of the chosen converter, and its other lines did not.
 
@@ -339,9 +339,64 @@ The following table gathers the spread and step at the two hot corners along the
 | 7 x 7 um filter | 6.806, missed by 0.906 | 2.930 | 5.876 | 2.760 | 604.6 |
 | chosen converter | 6.933, missed by 1.033 | 3.140, missed by 0.040 | 5.949, missed by 0.049 | 2.931 | 604.6 |
 
+### 5.4 Named structure, input duty error, mismatch and crossings
+
+These runs were made after the sections above, on the same committed decks, sizes and netlists as the chosen converter of section 3.1 (5 x 5 um filter capacitors). Variant one is the plan's named latch structure, one preamplifier of 160 uA with 6 kOhm loads (gain.stages 1, gain.tail_w_um 16.0, gain.load_l_um 11.6 over the previous converter's sizes). Variant no_loop is the chosen sizes without the offset loop.
+
+```
+signoff sim studies/converter/sky130.toml converter_one --schematic --corner ss_cold,tt,ff_cold -j 2 --out build/signoff/study_one
+```
+
+| Corner | Delay (ps) | Spread (ps) | Largest step (ps, codes) | Duty (%) | Current (uA) | Set minus reset (ps) |
+|---|---|---|---|---|---|---|
+| ss_cold | 792.23 to 834.22 | 41.997 | 19.439 (15 to 0) | 49.436 to 49.446 | 374.6 | 13.79 to 14.05 |
+| tt | 501.57 to 510.34 | 8.768 | 3.445 (15 to 0) | 49.673 to 49.688 | 382.6 | 7.96 to 8.18 |
+| ff_cold | 283.57 to 298.79 | 15.217 | 8.333 (0 to 1) | 49.749 to 49.768 | 406.4 | 6.04 to 6.27 |
+
+Variant one misses the spread row at all three corners, at ss_cold by 36.097 ps, and the step row at all three.
+
+The input duty error runs step the main bench's input_duty parameter:
+
+```
+signoff sim studies/converter/sky130.toml converter_no_loop --schematic --corner tt -j 2 --at input_duty=0.49,0.51 --out build/signoff/study_no_loop
+signoff sim signoff/interpolator_sky130.toml converter --schematic -j 3 --at input_duty=0.49,0.51 --out build/signoff/final_duty
+```
+
+| Converter | Corner | Duty at 49 % input (%) | Duty at 51 % input (%) |
+|---|---|---|---|
+| no_loop | tt | 54.242 to 54.577 | 44.773 to 45.109 |
+| chosen | tt | 51.157 to 51.317 | 48.030 to 48.194 |
+| chosen | ss_cold | 51.163 to 51.242 | 47.600 to 47.681 |
+| chosen | ss_hot | 51.085 to 51.357 | 47.828 to 48.101 |
+| chosen | ff_cold | 51.355 to 51.441 | 48.127 to 48.214 |
+| chosen | nfast_pslow_hot | 50.547 to 50.961 | 48.267 to 48.679 |
+| chosen | nslow_pfast_cold | 51.346 to 51.415 | 48.022 to 48.087 |
+
+Every run settled. At an input duty error the stimulus is no longer symmetric, and the spread and step, which these runs also print (4.4 to 12.4 ps and 3.3 to 11.6 ps), are not judged there. A run of the same command on the 7 x 7 um filter version, whose folder the run above replaced, was refused by the post script at every corner and input duty because a code had not settled.
+
+The mismatch run takes 20 fixed-seed samples of the chosen converter at tt:
+
+```
+signoff sim signoff/interpolator_sky130.toml converter --schematic -j 3 --corner tt --samples 20 --out build/signoff/final_mc
+```
+
+Over the 20 samples and 16 codes the duty spans 45.176 to 56.049 % (sigma 2.64 %), the spread 3.923 to 11.548 ps, the step 1.979 to 7.06 ps and the supply current 616.37 to 696.85 uA. Every sample settled.
+
+The crossing corners of signoff/crossings_sky130.toml were run with `make crossings KIT=sky130 JOBS=3` (the tail and converter benches, on the schematic, into build/signoff/crossings_sky130):
+
+| Crossing | Spread (ps) | Step (ps) | Duty (%) | Current (uA) |
+|---|---|---|---|---|
+| ss_cold_lowres | 3.486 | 1.748 | 49.379 to 49.391 | 632.8 |
+| ff_cold_highres | 3.747 | 2.957 | 49.780 to 49.787 | 661.8 |
+| ff_hot_lowsupply | 7.709 | 3.840 | 50.072 to 50.080 | 596.1 |
+| nfast_pslow_cold | 3.892 | 2.714 | 49.419 to 49.433 | 651.6 |
+| nslow_pfast_hot | 6.256 | 2.786 | 49.980 to 49.984 | 611.2 |
+
+The spread row is missed at ff_hot_lowsupply by 1.809 ps and at nslow_pfast_hot by 0.356 ps, and the step row at ff_hot_lowsupply by 0.740 ps.
+
 ## 6 Findings
 
-The chosen converter holds its duty within 49.42 to 49.79 % at all six corners, and the one-period variant within 49.42 to 49.79 % at its four, as both did without the offset loop. For every code at every corner of the chosen converter's runs in sections 3.1 and 3.5, the duty's shortfall from 50 %, taken as a time over the 2.5 ns period, equals the set-minus-reset difference to within 0.07 ps. The set and reset stages therefore rise half a period apart to within 0.07 ps, and the remaining shortfall of 0.21 to 0.58 % arises in the latch paths after them, outside the loop. The benches drive an input duty of 0.5 into schematics without mismatch, and these runs show what the loop costs but not what it corrects. Every variant of the lever trail stays within 49.37 to 49.80 %. Candidate C's duty moves from 52.95 % at ss_cold to 42.74 % at nfast_pslow_hot, and misses 47 % at tt, ff_cold and nfast_pslow_hot. Candidate C2 stays within 46.74 to 53.54 %, and misses the row at ss_cold and ff_cold. Candidate A's output stops toggling at ss_cold, and its spread is 37.9 ps at tt.
+The chosen converter holds its duty within 49.42 to 49.79 % at all six corners, and the one-period variant within 49.42 to 49.79 % at its four, as both did without the offset loop. For every code at every corner of the chosen converter's runs in sections 3.1 and 3.5, the duty's shortfall from 50 %, taken as a time over the 2.5 ns period, equals the set-minus-reset difference to within 0.07 ps. The set and reset stages therefore rise half a period apart to within 0.07 ps, and the remaining shortfall of 0.21 to 0.58 % arises in the latch paths after them, outside the loop. The benches of sections 3.1 and 3.5 drive an input duty of 0.5 into schematics without mismatch, so they show what the loop costs. Section 5.4 shows what it corrects: at tt it takes the duty at 51 % input from 44.77 to 45.11 % without the loop to 48.03 to 48.19 % with it, and over mismatch it leaves 45.18 to 56.05 %. Every variant of the lever trail stays within 49.37 to 49.80 %. Candidate C's duty moves from 52.95 % at ss_cold to 42.74 % at nfast_pslow_hot, and misses 47 % at tt, ff_cold and nfast_pslow_hot. Candidate C2 stays within 46.74 to 53.54 %, and misses the row at ss_cold and ff_cold. Candidate A's output stops toggling at ss_cold, and its spread is 37.9 ps at tt.
 
 The chosen converter misses the spread row at ss_hot by 1.033 ps (6.933 ps) and at nfast_pslow_hot by 0.049 ps (5.949 ps), and the step row at ss_hot by 0.040 ps (3.140 ps). At the other four corners it meets both rows, with a spread of 3.75 to 4.71 ps and a step of 2.06 to 2.64 ps. Against the converter without the offset loop, the loop raises the spread by 0.76 to 1.30 ps and the step by 0.46 to 0.68 ps at every corner, lengthens the least delay by 4.5 to 24.5 ps, and adds 39.5 to 43.7 uA to the largest supply current. Without the loop the converter met both rows at all six corners. With 7 x 7 um filter capacitors, it misses the spread row at ss_hot by 0.906 ps (6.806 ps) and meets every other row, with the ss_hot step at 2.930 ps and the nfast_pslow_hot spread at 5.876 ps.
 
