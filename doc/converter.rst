@@ -132,23 +132,33 @@ code's figures from the period that ends two periods before the code
 changes, because the converter's output edge lags its stimulus edge and
 its linear stages still integrate after it. The delay runs from the
 stimulus's rising zero crossing to the next rising crossing of out at
-vdd / 2, and the duty is taken over the output cycle that ends at that
-edge. A code has settled when the delay moved by at most 0.5 ps over the
-last four periods and the steps still to come, summed as a geometric
-series whose ratio is the measured one but never slower than a time
-constant of 25 periods, add up to at most 0.5 ps. The slowest time
+vdd / 2 within the same stimulus period, so a steady lag of more than a
+period would read as the lag less whole periods. The duty is taken over
+the output cycle that ends at that edge. The script measures the delay and
+the duty, as a time of the period, in every period of the last two
+settling spacings of four periods. A code has settled when the delays of
+the last five periods span at most 0.5 ps, the duties of the last five
+cycles do the same, and for each of the two the steps still to come add
+up to at most 0.5 ps. The steps are extrapolated from the values eight,
+four and no periods back as a geometric series whose ratio is the
+measured one but never slower than a time constant of 25 periods. The
+span catches a code that alternates or jumps between the periods four
+apart, and the extrapolation catches a slow drift. The slowest time
 constant is the coupling's at its slowest corner, about 18 periods at
 ss_hot (the design review, section 4), and a test holds the stated 25
 periods above twice the coupling's typical value. The offset loop's filter
 is about 25 periods open, and its gain of about 1.7 (the converter study,
 section 5) closes it to about 9, so the coupling stays the slowest. The
-supply current is the mean over the last four measured periods. The
-script prints duty_pct and delay_ps for every code,
+supply current is the mean over the last four measured periods. Out must
+come within 10 % of both rails in every measured cycle, and v(vdd) in the
+wave table must stay within 1 mV of the corner's supply ``SIGNOFF_VDD``
+over the whole run, so a run at another supply or with a weak output
+fails. The script prints duty_pct and delay_ps for every code,
 delay_spread_ps (largest minus smallest delay), delay_step_ps (largest
 difference between adjacent codes, code 15 to code 0 included),
 set_reset_ps (set path less reset path, per code) and idd_ua (largest over
-the codes), and fails, naming the code, when a code has not settled or an
-edge is missing. Its tests check one delay against a hand calculation, a
+the codes), and fails, naming the code, when a code has not settled, an
+edge is missing or out does not reach both rails. Its tests check one delay against a hand calculation, a
 first-order RC low-pass on a ramp, whose delay equals its time constant,
 from an exact solution and from an ngspice run.
 
@@ -162,6 +172,9 @@ They come from ``signoff sim signoff/interpolator_sky130.toml converter
 input duty. The converter rows are stretch rows of the project (47 to
 53 % duty, 5.9 ps of spread and 3.1 ps of step), so they are printed and
 gate nothing.
+The same command with ``-j 6``, run after v(vdd) was added to the wave
+table and the settling check was extended to every period of the last
+spacing, printed the same figure for every code at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -379,5 +392,7 @@ and are not run in CI. The converter study ran 20 mismatch samples at tt,
 where the duty spans 45.2 to 56.0 % (section 5 of the study), which the
 SKY130 interpolator row of ``signoff/pending`` carries. The crossing
 corners, run outside CI with ``make crossings KIT=sky130``, miss the
-spread and step rows at the two hot crossings at the lowest supply, which
-a crossing row of ``signoff/pending`` carries.
+spread row at the two hot crossings at the lowest supply (7.71 ps at ff and
+6.26 ps at fs) and the step row at the ff one (3.84 ps). The step at the
+fs crossing is 2.79 ps, which meets its row (the converter study, section
+6). A crossing row of ``signoff/pending`` carries these misses.

@@ -236,8 +236,9 @@ In the Status column, the two interpolator block rows are
      - Each code is held for at least four periods and measured in the last
        (the architecture, section 1). S3 shows that four periods are too
        few and replaces the fixed count.
-     - The sweep bench's settling check, which requires the phases of the
-       last two periods of each code to agree.
+     - The sweep bench's settling check, which is to share the converter
+       bench's: the crossings of every period of a code's last settling
+       spacing must span at most 0.5 ps.
      - Not built yet (sweep bench). Pending in the two interpolator block
        rows.
    * - R13
@@ -333,14 +334,21 @@ listed in the following table.
        while a settled code 0 does not, so a true INL of 1.1 LSB can print
        as 0.95 LSB.
      - Serious
-     - Each code, code 0 included, is held until the crossings of
-       successive periods agree within 0.5 ps, and the bench fails when
-       they do not. The measured CI time in the README is taken again
-       with that hold.
-     - The sweep bench's settling check, which fails the run on a code
-       that has not settled.
-     - Not built yet (sweep bench). Pending in the two interpolator block
-       rows.
+     - Each code, code 0 included, is held for a fixed count of periods,
+       and the bench fails a code that has not settled. The crossing of
+       every period of the code's last settling spacing is measured, and
+       the crossings must span at most 0.5 ps. The residual extrapolated
+       from the crossings two spacings, one spacing and no spacing before
+       the measured one, with a ratio no faster than the slowest time
+       constant allows, must also stay within 0.5 ps. The measured CI time
+       in the README is taken again with that hold.
+     - The settling check of the converter bench's post script, with
+       cases for an alternation with an even spacing, an oscillation with
+       the period of the spacing, a jump between the periods a spacing
+       apart and a slow drift. The sweep bench is to share it.
+     - The check runs in the converter bench at the six corners in CI.
+       The sweep bench is not built yet. Pending in the two interpolator
+       block rows.
 
 -----------------------------------------------
 4  Review of the SKY130 converter

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import math
 import os
 import subprocess
 import sys
@@ -20,7 +21,7 @@ from nagphasecells.waveforms.converter import (CODES, GUARD_PERIODS, CodeFigures
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "converter_post"
 
-NAMES = ["time", "diff", "v(out)", "v(code)", "i(vsupply)", "v(xdut.stage_set)", "v(xdut.stage_reset)"]
+NAMES = ["time", "diff", "v(out)", "v(code)", "i(vsupply)", "v(vdd)", "v(xdut.stage_set)", "v(xdut.stage_reset)"]
 
 # Synthetic run
 SETUP     = Setup(period_s=1e-9, start_s=0.5e-9, warm_periods=2, hold_periods=10, settle_periods=3,
@@ -28,6 +29,9 @@ SETUP     = Setup(period_s=1e-9, start_s=0.5e-9, warm_periods=2, hold_periods=10
 
 # A slow circuit, whose steps may shrink by up to 0.86 over one spacing
 SLOW      = dataclasses.replace(SETUP, slowest_tau_periods=20.0)
+
+# An even spacing, as the bench has, with the least hold that leaves room
+EVEN      = dataclasses.replace(SETUP, hold_periods=12, settle_periods=4)
 VDD       = 1.8
 STEP_S    = 2e-12
 RAMP_S    = 20e-12
@@ -74,7 +78,7 @@ def pulse_wave(time, edges, high):
     return np.interp(time, instants, levels)
 
 
-def synthetic_wave(delay_s=None, duty=None, supply_a=None, latch=True, silent=(), code_setup=None):
+def synthetic_wave(delay_s=None, duty=None, supply_a=None, latch=True, silent=(), code_setup=None, setup=SETUP):
     """Triangle stimulus and square output with chosen figures per code.
 
     delay_s, duty and supply_a take the code and the whole periods left in
@@ -84,8 +88,8 @@ def synthetic_wave(delay_s=None, duty=None, supply_a=None, latch=True, silent=()
     delay_s = delay_s or (lambda code, left: DELAYS_S[code])
     duty = duty or (lambda code, left: DUTIES[code])
     supply_a = supply_a or (lambda code, left: SUPPLY_A[code])
-    period, start = SETUP.period_s, SETUP.start_s
-    listing = period_codes(SETUP)
+    period, start = setup.period_s, setup.start_s
+    listing = period_codes(setup)
     time = np.arange(0, start + (len(listing) + 1) * period, STEP_S)
 
     # Stimulus
@@ -107,11 +111,11 @@ def synthetic_wave(delay_s=None, duty=None, supply_a=None, latch=True, silent=()
     period_index = np.clip(np.floor((time - start) / period).astype(int), 0, len(listing) - 1)
     current = np.array([supply_a(code, left) for code, left in listing])[period_index]
     ripple = 50e-6 * np.sin(2 * np.pi * (time - start) / period)
-    staircase = period_codes(code_setup or SETUP)[:len(listing)]
+    staircase = period_codes(code_setup or setup)[:len(listing)]
     codes = np.array([code for code, _ in staircase], dtype=float)[np.minimum(period_index, len(staircase) - 1)]
 
     wave = {"time": time, "diff": stimulus, "v(out)": pulse_wave(time, output_edges, VDD), "v(code)": codes,
-            "i(vsupply)": -(current + ripple)}
+            "i(vsupply)": -(current + ripple), "v(vdd)": np.full_like(time, VDD)}
     if latch:
         wave["v(xdut.stage_set)"] = pulse_wave(time, sorted(set_edges), VDD)
         wave["v(xdut.stage_reset)"] = pulse_wave(time, sorted(reset_edges), VDD)
@@ -172,14 +176,20 @@ def test_figures_of_every_code(good_wave):
         assert figure.set_reset_s == pytest.approx(SET_LEAD[code] - RESET_LEAD[code], abs=0.01e-12)
 
 
+def outside_measured(left, setup=SETUP):
+    """Whether a period lies in a code's guard or before its measured periods."""
+    return left < GUARD_PERIODS or left > GUARD_PERIODS + 2 * setup.settle_periods + 1
+
+
 def test_figures_come_from_the_measured_periods_of_each_code():
-    # Every period but the measured one of a code is 0.3 ps slower, the
-    # guard periods after it and every period before the duty cycle have
-    # 1 % more duty, and the periods on both sides of the supply window
-    # draw 50 uA more
+    # The other measured periods of a code are 0.3 ps slower, the guard
+    # periods and the periods before the measured ones are 5 ps slower
+    # with 1 % more duty, and the periods on both sides of the supply
+    # window draw 50 uA more
     guard, spacing = GUARD_PERIODS, SETUP.settle_periods
-    wave = synthetic_wave(delay_s=lambda code, left: DELAYS_S[code] + (0.3e-12 if left != guard else 0.0),
-                          duty=lambda code, left: DUTIES[code] + (0.01 if left > guard + 1 or left < guard else 0.0),
+    wave = synthetic_wave(delay_s=lambda code, left: DELAYS_S[code] + (
+                              5e-12 if outside_measured(left) else 0.3e-12 if left != guard else 0.0),
+                          duty=lambda code, left: DUTIES[code] + (0.01 if outside_measured(left) else 0.0),
                           supply_a=lambda code, left: SUPPLY_A[code] + (
                               50e-6 if left == guard + spacing or left < guard else 0))
     figures = measure(wave, SETUP, VDD)
@@ -294,17 +304,28 @@ def test_plain_settling_step_just_under_and_over(steps_ps, settled):
     assert message.count("code") == 1
 
 
-@pytest.mark.parametrize("last_step_ps, settled", [(0.12, True), (0.13, False), (-0.12, True), (-0.13, False)])
-def test_extrapolated_settling_just_under_and_over(last_step_ps, settled):
-    # Ratio 0.8 leaves four more steps of the last one's size
+def drifting(what, last_step_ps):
+    """A wave whose delay or duty of code 11 drifts with ratio 0.8 and a last step of last_step_ps."""
     middle = -last_step_ps
-    earliest = middle - last_step_ps / 0.8
-    wave = synthetic_wave(delay_s=stepped_delays(11, (earliest, middle, 0.0)))
+    steps = stepped_delays(11, (middle - last_step_ps / 0.8, middle, 0.0))
+    if what == "delay":
+        return synthetic_wave(delay_s=steps)
+
+    # The cycle that ends in a period starts in the one before it
+    return synthetic_wave(duty=lambda code, left: DUTIES[code] + (
+        steps(code, left - 1) - DELAYS_S[code]) / SLOW.period_s)
+
+
+@pytest.mark.parametrize("what", ["delay", "duty"])
+@pytest.mark.parametrize("last_step_ps, settled", [(0.12, True), (0.13, False), (-0.12, True), (-0.13, False)])
+def test_extrapolated_settling_just_under_and_over(what, last_step_ps, settled):
+    # Ratio 0.8 leaves four more steps of the last one's size
+    wave = drifting(what, last_step_ps)
     if settled:
         measure(wave, SLOW, VDD)
         return
     message = measure_error(wave, SLOW)
-    assert message.startswith("code 11: the delay has not settled")
+    assert message.startswith(f"code 11: the {what} has not settled")
     assert f"moved {last_step_ps:+.3f} ps" in message
     assert f"extrapolated residual {4 * abs(last_step_ps):.3f} ps" in message
 
@@ -315,6 +336,60 @@ def test_unsettled_code_fails_the_command(tmp_path, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert "post-converter: code 3: the delay has not settled" in output.err
+
+
+# ----------------------------------------------------------------------
+# Settling between the sampled periods
+# ----------------------------------------------------------------------
+def alternating(code_under_test, swing, sign, base):
+    """base of each code, with plus and minus swing in turn on one code."""
+    def value(code, left):
+        if code != code_under_test:
+            return base[code]
+        return base[code] + sign * swing * (1 if left % 2 == 0 else -1)
+    return value
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("swing_ps, settled", [(0.26, False), (0.24, True)])
+def test_alternating_delay_with_an_even_spacing(sign, swing_ps, settled):
+    # The periods an even spacing apart all carry the same sign
+    wave = synthetic_wave(delay_s=alternating(6, swing_ps * 1e-12, sign, DELAYS_S), setup=EVEN)
+    if settled:
+        measured = DELAYS_S[6] + sign * swing_ps * 1e-12 * (1 if GUARD_PERIODS % 2 == 0 else -1)
+        assert measure(wave, EVEN, VDD)[6].delay_s == pytest.approx(measured, abs=0.01e-12)
+        return
+    message = measure_error(wave, EVEN)
+    assert message.startswith(f"code 6: the delay has not settled: it spans {2 * swing_ps:.3f} ps over the last "
+                              f"{EVEN.settle_periods + 1} periods")
+    assert message.count("code") == 1
+
+
+def test_oscillation_with_the_period_of_the_spacing_fails():
+    # Plus and minus 3 ps with a period of three, the spacing of the setup
+    swing = {0: 3.0, 1: -3.0, 2: 0.0}
+    wave = synthetic_wave(delay_s=lambda code, left: DELAYS_S[code] + (swing[left % 3] * 1e-12 if code == 6 else 0.0))
+    assert measure_error(wave).startswith("code 6: the delay has not settled: it spans 6.000 ps")
+
+
+def test_jump_between_the_sampled_periods_fails():
+    # 5 ps in the two periods between the measured one and the one a spacing back
+    jumped = {GUARD_PERIODS + 1, GUARD_PERIODS + 2}
+    wave = synthetic_wave(delay_s=lambda code, left: DELAYS_S[code] + (5e-12 if code == 6 and left in jumped else 0.0))
+    assert measure_error(wave).startswith("code 6: the delay has not settled: it spans 5.000 ps")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("swing_ps, settled", [(0.26, False), (0.24, True)])
+def test_alternating_duty_with_an_even_spacing(sign, swing_ps, settled):
+    swing = swing_ps * 1e-12 / EVEN.period_s
+    wave = synthetic_wave(duty=alternating(9, swing, sign, DUTIES), setup=EVEN)
+    if settled:
+        assert measure(wave, EVEN, VDD)[9].delay_s == pytest.approx(DELAYS_S[9], abs=0.01e-12)
+        return
+    message = measure_error(wave, EVEN)
+    assert message.startswith(f"code 9: the duty has not settled: it spans {2 * swing_ps:.3f} ps over the last "
+                              f"{EVEN.settle_periods + 1} periods")
 
 
 # ----------------------------------------------------------------------
@@ -396,6 +471,80 @@ def test_code_column_one_code_ahead_fails(good_wave):
     assert measure_error(wave).startswith("code 0: v(code) = 1.000 V")
 
 
+@pytest.mark.parametrize("offset_v, passes", [(0.2, True), (-0.2, True), (0.3, False), (-0.3, False)])
+def test_code_column_a_fraction_of_a_code_off(good_wave, offset_v, passes):
+    wave = dict(good_wave, **{"v(code)": good_wave["v(code)"] + offset_v})
+    if passes:
+        assert len(measure(wave, SETUP, VDD)) == CODES
+        return
+    assert measure_error(wave).startswith(f"code 0: v(code) = {offset_v:.3f} V")
+
+
+# ----------------------------------------------------------------------
+# Supply and output levels
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("offset_mv, passes", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
+def test_supply_node_just_inside_and_past_the_corner_supply(good_wave, offset_mv, passes):
+    wave = dict(good_wave, **{"v(vdd)": good_wave["v(vdd)"] + offset_mv * 1e-3})
+    if passes:
+        assert measure(wave, SETUP, VDD)[0].delay_s == pytest.approx(DELAYS_S[0], abs=0.01e-12)
+        return
+    message = measure_error(wave)
+    assert message.startswith(f"v(vdd) = {VDD + offset_mv * 1e-3:.4f} V")
+    assert "differs from SIGNOFF_VDD = 1.8 V by more than 1 mV" in message
+
+
+def test_supply_node_off_at_one_instant_fails(good_wave):
+    supply = good_wave["v(vdd)"].copy()
+    supply[len(supply) // 3] += 1.1e-3
+    assert measure_error(dict(good_wave, **{"v(vdd)": supply})).startswith("v(vdd) = 1.8011 V")
+
+
+@pytest.mark.parametrize("vdd", ["3.3", "1.98"])
+def test_run_at_another_supply_fails(good_folder, capsys, vdd):
+    assert f"differs from SIGNOFF_VDD = {vdd} V" in failure(environ(good_folder, vdd=vdd), capsys)
+
+
+def test_wave_without_the_supply_node_fails(tmp_path, good_wave, capsys):
+    folder = run_folder(tmp_path / "run", {name: values for name, values in good_wave.items() if name != "v(vdd)"})
+    assert "no column v(vdd)" in failure(environ(folder), capsys)
+
+
+@pytest.mark.parametrize("low, high, passes", [
+    (0.0, 0.905, True),
+    (0.0, 0.895, False),
+    (0.095, 1.0, True),
+    (0.105, 1.0, False),
+])
+def test_output_levels_just_inside_and_past_the_rails(good_wave, low, high, passes):
+    wave = dict(good_wave, **{"v(out)": np.clip(good_wave["v(out)"], low * VDD, high * VDD)})
+    if passes:
+        assert measure(wave, SETUP, VDD)[0].duty_pct == pytest.approx(DUTIES[0] * 100, abs=1e-3)
+        return
+    message = measure_error(wave)
+    assert message.startswith(f"code 0: out swings from {low * VDD:.3f} V to {high * VDD:.3f} V in the cycle")
+    assert message.count("\n") == CODES - 1
+
+
+def test_output_squeezed_around_the_middle_fails(good_wave):
+    # 0.85 to 0.95 V still crosses vdd / 2 on every edge
+    wave = dict(good_wave, **{"v(out)": 0.85 + 0.1 * good_wave["v(out)"] / VDD})
+    assert measure_error(wave).startswith("code 0: out swings from 0.850 V to 0.950 V")
+
+
+def test_one_weak_cycle_in_the_earliest_measured_period_fails(good_wave):
+    # Code 7's cycle that ends two spacings before its measured edge
+    period = SETUP.period_s
+    first = measured_period(7) - 2 * SETUP.settle_periods - 1
+    rise = SETUP.start_s + (first + PHASE) * period + DELAYS_S[7]
+    output = good_wave["v(out)"].copy()
+    cycle = (good_wave["time"] > rise) & (good_wave["time"] < rise + period)
+    output[cycle] = np.minimum(output[cycle], 0.85 * VDD)
+    message = measure_error(dict(good_wave, **{"v(out)": output}))
+    assert message.startswith("code 7: out swings from 0.000 V to 1.530 V in the cycle")
+    assert message.count("\n") == 0
+
+
 # ----------------------------------------------------------------------
 # Figures over the codes
 # ----------------------------------------------------------------------
@@ -453,6 +602,21 @@ def test_largest_supply_current_in_both_orders(supply_ua, code):
     lines = report_lines(figures_of([100.0] * CODES, supply_ua), "tt")
     assert "idd_ua = 140.0000" in lines
     assert f"# corner tt: largest supply current at code {code} (140.0000 uA)" in lines
+
+
+def test_tied_delays_and_steps_go_to_the_lower_code():
+    # Steps of 50 ps from code 3 and from code 10 tie as well
+    summary = summarize(figures_of(flat_with({3: 130.0, 4: 80.0, 10: 130.0, 11: 80.0})))
+    assert (summary.largest, summary.smallest) == (3, 4)
+    assert (summary.step_from, summary.step_to) == (3, 4)
+    assert summary.step_s == pytest.approx(50e-12)
+
+
+def test_tied_supply_currents_go_to_the_lower_code():
+    supply_ua = [100.0] * CODES
+    supply_ua[5] = supply_ua[12] = 140.0
+    lines = report_lines(figures_of([100.0] * CODES, supply_ua), "tt")
+    assert "# corner tt: largest supply current at code 5 (140.0000 uA)" in lines
 
 
 # ----------------------------------------------------------------------
@@ -515,6 +679,28 @@ def test_setup_from_an_ngspice_log():
     assert setup.code_end(15) == pytest.approx(1e-9 + 400 * 2.5e-9)
 
 
+def test_bench_settling_ratio_is_four_periods_over_twenty_five(tmp_path):
+    deck = (ROOT / "benches" / "sky130" / "converter.sp").read_text()
+    echoed = [line for line in deck.splitlines() if line.startswith('echo "converter_setup ')]
+    assert len(echoed) == 1
+    (tmp_path / "run.log").write_text(echoed[0][len('echo "'):].rstrip('"') + "\n")
+    setup = read_converter_setup(tmp_path / "run.log")
+    assert setup.slowest_ratio == pytest.approx(math.exp(-4 / 25), rel=1e-9)
+    assert setup.slowest_ratio == pytest.approx(0.852, abs=5e-4)
+
+
+@pytest.mark.parametrize("extra, room", [(3, False), (4, True)])
+def test_hold_just_short_of_and_just_with_room(tmp_path, extra, room):
+    # Two spacings and two periods of measurement, and two guard periods
+    hold = 2 * SETUP.settle_periods + extra
+    (tmp_path / "run.log").write_text(setup_line().replace("hold_periods=10", f"hold_periods={hold}") + "\n")
+    if room:
+        assert read_converter_setup(tmp_path / "run.log").hold_periods == hold
+        return
+    with pytest.raises(WaveformError, match=f"hold_periods = {hold} leaves no room"):
+        read_converter_setup(tmp_path / "run.log")
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     ("time diff v(out) v(code)\n0 0 0 0\n1e-9 0 0 0\n", "no column i(vsupply)"),
@@ -532,7 +718,7 @@ def test_garbled_wave_case_fails(tmp_path, capsys):
     folder.mkdir()
     (folder / "run.log").write_text(setup_line() + "\n")
     (folder / "converter_wave.txt").write_text((CASES / "garbled_wave.txt").read_text())
-    assert "line 13 has 4 fields for 7 columns" in failure(environ(folder), capsys)
+    assert "line 13 has 4 fields for 8 columns" in failure(environ(folder), capsys)
 
 
 def test_missing_wave_file_fails(tmp_path, capsys):

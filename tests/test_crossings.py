@@ -82,7 +82,7 @@ def test_header_without_rows_fails(tmp_path):
 
 
 def test_cut_row_fails():
-    with pytest.raises(WaveformError, match="line 13 has 4 fields for 7 columns"):
+    with pytest.raises(WaveformError, match="line 13 has 4 fields for 8 columns"):
         read_wrdata(CASES / "garbled_wave.txt", required=COLUMNS[:5])
 
 
@@ -109,6 +109,18 @@ def test_table_with_a_scale_per_vector_fails(tmp_path):
 def test_time_running_backwards_fails(tmp_path):
     path = write_table(tmp_path / "wave.txt", ["time", "diff"], [[0, 1], [2e-9, 1], [1e-9, 1]])
     with pytest.raises(WaveformError, match="time runs backwards after line 3"):
+        read_wrdata(path, required=["time", "diff"])
+
+
+def test_time_that_does_not_advance_fails(tmp_path):
+    path = write_table(tmp_path / "wave.txt", ["time", "diff"], [[1e-9, 0.0], [1e-9, 1.0], [1e-9, 2.0]])
+    with pytest.raises(WaveformError, match="time does not advance"):
+        read_wrdata(path, required=["time", "diff"])
+
+
+def test_one_row_fails(tmp_path):
+    path = write_table(tmp_path / "wave.txt", ["time", "diff"], [[0.0, 1.0]])
+    with pytest.raises(WaveformError, match="holds 1 rows of numbers, too few"):
         read_wrdata(path, required=["time", "diff"])
 
 
@@ -191,6 +203,14 @@ def test_edge_delay_within_one_stimulus_period():
     edge = edge_delay(np.array([1.0, 2.0, 3.0]), np.array([0.4, 2.3, 3.3]), 1.5, 2.5)
     assert (edge.stimulus_s, edge.output_s, edge.next_stimulus_s) == (2.0, 2.3, 3.0)
     assert edge.delay_s == pytest.approx(0.3)
+
+
+def test_steady_lag_of_more_than_a_period_reads_less_a_period():
+    # Every output edge 1.2 periods after its stimulus edge pairs with the next stimulus edge
+    stimulus = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    edge = edge_delay(stimulus, stimulus + 1.2, 2.5, 3.5)
+    assert (edge.stimulus_s, edge.output_s) == (3.0, pytest.approx(3.2))
+    assert edge.delay_s == pytest.approx(0.2)
 
 
 def test_output_edge_past_the_next_stimulus_edge_fails():

@@ -243,8 +243,11 @@ Over mismatch, 20 fixed-seed samples at tt on the converter alone
 (``signoff sim signoff/interpolator_sky130.toml converter --schematic
 --corner tt --samples 20 -j 3``) gave a duty of 45.18 to 56.05 % over the
 samples and codes (sigma 2.64 %), a spread of 3.92 to 11.55 ps and a step
-of 1.98 to 7.06 ps. Every sample settled. Without the loop the design
-review's six samples spanned 41.6 to 61.6 %. The loop gain of about 1.7 is
+of 1.98 to 7.06 ps. Every sample settled, also in a rerun of the same
+command under the settling check that spans every period of the last
+spacing and the duty as well, which gave the same ranges. Without the
+loop the design review's six samples spanned 41.6 to 61.6 %. The loop
+gain of about 1.7 is
 too low for the mismatch rows that the block must meet later (45 to 55 %
 in every sample), and the converter's own 47 to 53 % is missed in this
 run. The first stage's input pair (4/0.15 um, about 6.6 mV sigma from the

@@ -25,11 +25,17 @@ STIMULUS    = "diff"
 OUTPUT      = "v(out)"
 CODE        = "v(code)"
 SUPPLY      = "i(vsupply)"
+SUPPLY_NODE = "v(vdd)"
 STAGE_SET   = "v(xdut.stage_set)"
 STAGE_RESET = "v(xdut.stage_reset)"
 
 # The code column is a staircase of one volt per code.
 CODE_TOLERANCE_V = 0.25
+
+# The run's supply against the corner's, and how near each rail out must
+# come in every measured cycle, as a fraction of the supply
+SUPPLY_TOLERANCE_V = 1e-3
+RAIL_FRACTION      = 0.1
 
 # The converter's output edge lags its stimulus edge by up to a period,
 # and its linear stages still integrate the stimulus after that edge. The
@@ -71,13 +77,14 @@ def read_converter_setup(path):
         raise WaveformError(f"{Path(path).name}: settle_periods must be at least 1")
     if 2 * setup.settle_periods + 2 + GUARD_PERIODS > setup.hold_periods:
         raise WaveformError(f"{Path(path).name}: hold_periods = {setup.hold_periods} leaves no room for "
-                            f"three delays {setup.settle_periods} periods apart and {GUARD_PERIODS} guard periods")
+                            f"{2 * setup.settle_periods + 2} measured periods and {GUARD_PERIODS} guard periods")
     return setup
 
 
 def read_converter_wave(path):
     """The wave columns; both latch stage columns or neither."""
-    wave = read_wrdata(path, required=(TIME, STIMULUS, OUTPUT, CODE, SUPPLY), optional=(STAGE_SET, STAGE_RESET))
+    wave = read_wrdata(path, required=(TIME, STIMULUS, OUTPUT, CODE, SUPPLY, SUPPLY_NODE),
+                       optional=(STAGE_SET, STAGE_RESET))
     stages = [name for name in (STAGE_SET, STAGE_RESET) if name in wave]
     if len(stages) == 1:
         raise WaveformError(f"{Path(path).name} has {stages[0]} without its partner latch stage column")
@@ -95,6 +102,16 @@ def check_schedule(wave, setup):
         if abs(level - code) > CODE_TOLERANCE_V:
             raise WaveformError(f"code {code}: {CODE} = {level:.3f} V at {instant * 1e9:.4f} ns, where the setup "
                                 f"line puts code {code}")
+
+
+def check_supply(wave, vdd):
+    """The supply node against SIGNOFF_VDD over the whole run."""
+    deviation = wave[SUPPLY_NODE] - vdd
+    worst = int(np.argmax(np.abs(deviation)))
+    if abs(deviation[worst]) > SUPPLY_TOLERANCE_V:
+        raise WaveformError(f"{SUPPLY_NODE} = {wave[SUPPLY_NODE][worst]:.4f} V at {wave[TIME][worst] * 1e9:.4f} ns "
+                            f"differs from SIGNOFF_VDD = {vdd:g} V by more than "
+                            f"{SUPPLY_TOLERANCE_V * 1e3:g} mV")
 
 
 # ----------------------------------------------------------------------
@@ -137,50 +154,81 @@ def stage_lead(stage_rises, output_edge, period_s, stage, what):
     return output_edge - stage_edge
 
 
-def measure_code(wave, edges, setup, code):
+def cycle_duty(wave, edges, vdd, start, end):
+    """Duty of the output cycle between two rising edges, which must reach both rails."""
+    fall = next_crossing(edges.output_falls, start, strict=True)
+    if next_crossing(edges.output_rises, start, strict=True) != end or fall is None:
+        raise WaveformError(f"the output does not make exactly one cycle from {start * 1e9:.4f} ns "
+                            f"to {end * 1e9:.4f} ns")
+
+    inside = (wave[TIME] >= start) & (wave[TIME] <= end)
+    low, high = float(np.min(wave[OUTPUT][inside])), float(np.max(wave[OUTPUT][inside]))
+    if low > RAIL_FRACTION * vdd or high < (1 - RAIL_FRACTION) * vdd:
+        raise WaveformError(f"out swings from {low:.3f} V to {high:.3f} V in the cycle from {start * 1e9:.4f} ns "
+                            f"to {end * 1e9:.4f} ns, not within {RAIL_FRACTION:.0%} of both rails "
+                            f"({RAIL_FRACTION * vdd:.3f} V and {(1 - RAIL_FRACTION) * vdd:.3f} V)")
+    return (fall - start) / (end - start) * 100
+
+
+def unsettled(what, values, setup, scale):
+    """Why values, one a period over the last two spacings, have not settled, or None.
+
+    The values of the last spacing must span at most the settling limit,
+    and the values two spacings, one spacing and no spacing back must
+    leave an extrapolated residual within it. scale turns a value into
+    seconds.
+    """
+    spacing = setup.settle_periods
+    times = [value * scale for value in values]
+    span = max(times[-spacing - 1:]) - min(times[-spacing - 1:])
+    settled = settling(times[-2 * spacing - 1], times[-spacing - 1], times[-1], setup.slowest_ratio)
+    if settled.settled and span <= SETTLE_LIMIT_S:
+        return None
+    return (f"the {what} has not settled: it spans {span * 1e12:.3f} ps over the last {spacing + 1} periods, "
+            f"moved {settled.step_s * 1e12:+.3f} ps over the last {spacing} periods, extrapolated residual "
+            f"{settled.residual_s * 1e12:.3f} ps (limit {SETTLE_LIMIT_S * 1e12:.2f} ps)")
+
+
+def measure_code(wave, edges, setup, vdd, code):
     period, spacing = setup.period_s, setup.settle_periods
     end = setup.code_end(code) - GUARD_PERIODS * setup.period_s
 
-    # Delay and its settling
-    delays = []
-    for periods_back in (2 * spacing, spacing, 0):
-        window_end = end - periods_back * period
-        delays.append(edge_delay(edges.stimulus_rises, edges.output_rises, window_end - period, window_end))
-    last = delays[-1]
-    settled = settling(*(edge.delay_s for edge in delays), setup.slowest_ratio)
-    if not settled.settled:
-        residual = f"{settled.residual_s * 1e12:.3f} ps"
-        raise WaveformError(f"the delay has not settled: it moved {settled.step_s * 1e12:+.3f} ps over the last "
-                            f"{spacing} periods, extrapolated residual {residual} "
-                            f"(limit {SETTLE_LIMIT_S * 1e12:.2f} ps)")
+    # Delay of every period over the last two spacings, and the one before
+    recent = [edge_delay(edges.stimulus_rises, edges.output_rises, end - (back + 1) * period, end - back * period)
+              for back in range(2 * spacing + 1, -1, -1)]
+    problem = unsettled("delay", [edge.delay_s for edge in recent[1:]], setup, 1.0)
+    if problem:
+        raise WaveformError(problem)
 
-    # Duty over the output cycle that ends at the measured edge
-    before = edge_delay(edges.stimulus_rises, edges.output_rises, end - 2 * period, end - period)
-    fall = next_crossing(edges.output_falls, before.output_s, strict=True)
-    if next_crossing(edges.output_rises, before.output_s, strict=True) != last.output_s or fall is None:
-        raise WaveformError(f"the output does not make exactly one cycle from {before.output_s * 1e9:.4f} ns "
-                            f"to {last.output_s * 1e9:.4f} ns")
-    duty = (fall - before.output_s) / (last.output_s - before.output_s) * 100
+    # Duty of every output cycle that ends in those periods, in time of a period
+    duties = [cycle_duty(wave, edges, vdd, before.output_s, after.output_s)
+              for before, after in zip(recent, recent[1:])]
+    problem = unsettled("duty", duties, setup, period / 100)
+    if problem:
+        raise WaveformError(problem)
 
     # Supply current
     supply = -mean_between(wave[TIME], wave[SUPPLY], end - spacing * period, end)
 
-    # Latch set against reset, on the same cycle
+    # Latch set against reset, on the last cycle
+    before, last = recent[-2], recent[-1]
     set_reset = None
     if edges.set_rises is not None:
+        fall = next_crossing(edges.output_falls, before.output_s, strict=True)
         set_reset = (stage_lead(edges.set_rises, before.output_s, period, "stage_set", "rising")
                      - stage_lead(edges.reset_rises, fall, period, "stage_reset", "falling"))
-    return CodeFigures(code, last.delay_s, duty, supply, set_reset)
+    return CodeFigures(code, last.delay_s, duties[-1], supply, set_reset)
 
 
 def measure(wave, setup, vdd):
     """Figures of every code; every code that cannot be measured is named in one error."""
+    check_supply(wave, vdd)
     check_schedule(wave, setup)
     edges = wave_edges(wave, vdd)
     figures, problems = [], []
     for code in range(CODES):
         try:
-            figures.append(measure_code(wave, edges, setup, code))
+            figures.append(measure_code(wave, edges, setup, vdd, code))
         except WaveformError as error:
             problems.append(f"code {code}: {error}")
     if problems:
@@ -255,7 +303,9 @@ def report_lines(figures, corner):
               f"# corner {corner}: largest delay at code {summary.largest} ({plain(delays[summary.largest], 3)} ps), "
               f"smallest at code {summary.smallest} ({plain(delays[summary.smallest], 3)} ps)",
               f"# corner {corner}: largest supply current at code {summary.supply_code} "
-              f"({plain(summary.supply_a * 1e6, 4)} uA)"]
+              f"({plain(summary.supply_a * 1e6, 4)} uA)",
+              "# each delay is read within one stimulus period, so a steady lag of more than a period "
+              "would print less whole periods"]
     return lines
 
 

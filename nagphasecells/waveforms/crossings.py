@@ -207,8 +207,12 @@ class Edge:
 def edge_delay(stimulus_edges, output_edges, start, end):
     """The stimulus edge in [start, end) and the first output edge after it.
 
-    The output edge must come before the next stimulus edge, so a missed
-    edge or a lag of a whole period fails instead of giving a delay.
+    The output edge must come before the next stimulus edge, so a period
+    without an output edge fails. The delay is read within one stimulus
+    period: a steady lag of more than a period pairs each output edge with
+    a later stimulus edge and reads as the lag less whole periods (1.2
+    periods read as 0.2), and only a lag that changes by a period from one
+    period to the next leaves a period without an edge and fails.
     """
     stimulus = crossing_in(stimulus_edges, start, end, "stimulus")
     following = next_crossing(stimulus_edges, stimulus, strict=True)

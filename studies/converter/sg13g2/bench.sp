@@ -69,7 +69,7 @@ echo "converter_setup period_s=2.5e-09 start_s=6.875e-10 warm_periods=24 hold_pe
 set wr_singlescale
 set wr_vecnames
 let diff = v(core_p) - v(core_n)
-wrdata converter_wave.txt diff v(out) v(code) i(vsupply) v(xdut.stage_set) v(xdut.stage_reset)
+wrdata converter_wave.txt diff v(out) v(code) i(vsupply) v(vdd) v(xdut.stage_set) v(xdut.stage_reset)
 .endc
 
 .end

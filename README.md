@@ -22,7 +22,7 @@ The cells built so far are listed in the following table.
 | cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 | cross_quad_nmos, cross_quad_pmos | SG13G2 | the same pairs at the SG13G2 core pair's size | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst, section 4) |
 | resistor_pair | SKY130, SG13G2 | two 2 kOhm (SKY130) or 1.56 kOhm (SG13G2) poly resistors of two segments each, interdigitated with dummies, series straps by the router, in a substrate ring | DRC, LVS and extraction pass in sign-off, and the own value and match check passes (doc/resistor_pair.rst) |
-| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; its testbench meets the converter's duty, spread and step rows at the six corners on the schematic (doc/converter.rst, doc/studies/converter.rst) |
+| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners, and misses the spread row at ss_hot (6.98 ps) and nfast_pslow_hot (5.96 ps) against 5.9 ps and the step row at ss_hot (3.19 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 45.2 to 56.0 % against 47 to 53 % (doc/converter.rst, doc/studies/converter.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
 codes the noise and mismatch rules of the group's lecture notes and reads
@@ -52,7 +52,10 @@ cell and ring, when a ring is missing, open, does not enclose its devices
 measure the SG13G2 latch-up tie reach (LU.b) and the space beside wide
 metal on every built cell, and exit non-zero when a rule fails.
 `python -m nagphasecells post-converter` is the converter bench's post
-script, which `signoff` runs in each run folder (doc/converter.rst).
+script, which `signoff` runs in each run folder. It fails a code whose
+delay or duty has not settled, an output that does not reach both rails
+and a run whose supply node differs from the corner's supply
+(doc/converter.rst, section 2).
 `make crossings KIT=sky130` runs the tail and converter benches on the
 schematic at the crossing corners of `signoff/crossings_sky130.toml`,
 outside `make check`.

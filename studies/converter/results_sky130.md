@@ -380,7 +380,7 @@ The mismatch run takes 20 fixed-seed samples of the chosen converter at tt:
 signoff sim signoff/interpolator_sky130.toml converter --schematic -j 3 --corner tt --samples 20 --out build/signoff/final_mc
 ```
 
-Over the 20 samples and 16 codes the duty spans 45.176 to 56.049 % (sigma 2.64 %), the spread 3.923 to 11.548 ps, the step 1.979 to 7.06 ps and the supply current 616.37 to 696.85 uA. Every sample settled.
+Over the 20 samples and 16 codes the duty spans 45.176 to 56.049 % (sigma 2.64 %), the spread 3.923 to 11.548 ps, the step 1.979 to 7.06 ps and the supply current 616.37 to 696.85 uA. Every sample settled. The same command was run again after the settling check was extended to the delay and duty of every period of the last spacing, with v(vdd) added to the wave table, and gave the same ranges and sigmas, with every sample settled under the extended check.
 
 The crossing corners of signoff/crossings_sky130.toml were run with `make crossings KIT=sky130 JOBS=3` (the tail and converter benches, on the schematic, into build/signoff/crossings_sky130):
 
