@@ -92,17 +92,17 @@ clone with an empty HOME are given in the following table, in seconds,
 with four cells laid out on each kit (weight DAC, two cross-quad pairs and
 the resistor pair) and the SKY130 converter on its schematic. Both columns
 are runs of the revision before this table was written, whose layouts,
-netlists and benches equal this one's; the 2-core column is pinned to two
-cores with `taskset -c 0,1` and runs `signoff run -j 2`.
+netlists, benches and post scripts equal this one's; the 2-core column is
+pinned to two cores with `taskset -c 0,1` and runs `signoff run -j 2`.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
-| Install (venv and pip) | 18 | 14 |
-| Build | 1 | 0 |
-| pytest | 31 | 28 |
-| `signoff run signoff/interpolator_sky130.toml` | 207 | 602 |
-| `signoff run signoff/interpolator_sg13g2.toml` | 22 | 60 |
-| Total | 280 | 705 |
+| Install (venv and pip) | 18 | 15 |
+| Build | 0 | 1 |
+| pytest | 29 | 27 |
+| `signoff run signoff/interpolator_sky130.toml` | 168 | 435 |
+| `signoff run signoff/interpolator_sg13g2.toml` | 22 | 58 |
+| Total | 238 | 537 |
 
 The converter bench takes most of the SKY130 sign-off time: a transient of
 536 periods at a 5 ps step for each of the six corners, about 3.5 minutes
