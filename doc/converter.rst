@@ -158,9 +158,10 @@ delay_spread_ps (largest minus smallest delay), delay_step_ps (largest
 difference between adjacent codes, code 15 to code 0 included),
 set_reset_ps (set path less reset path, per code) and idd_ua (largest over
 the codes), and fails, naming the code, when a code has not settled, an
-edge is missing or out does not reach both rails. Its tests check one delay against a hand calculation, a
-first-order RC low-pass on a ramp, whose delay equals its time constant,
-from an exact solution and from an ngspice run.
+edge is missing or out does not reach both rails. Its tests check one
+delay against a hand calculation, a first-order RC low-pass on a ramp,
+whose delay equals its time constant, from an exact solution and from an
+ngspice run.
 
 -------------------------
 3  Results

@@ -339,8 +339,9 @@ listed in the following table.
        every period of the code's last settling spacing is measured, and
        the crossings must span at most 0.5 ps. The residual extrapolated
        from the crossings two spacings, one spacing and no spacing before
-       the measured one, with a ratio no faster than the slowest time
-       constant allows, must also stay within 0.5 ps. The measured CI time
+       the measured one, as a geometric series whose ratio is the measured
+       one but never slower than the slowest time constant gives, must
+       also stay within 0.5 ps. The measured CI time
        in the README is taken again with that hold.
      - The settling check of the converter bench's post script, with
        cases for an alternation with an even spacing, an oscillation with

@@ -12,7 +12,8 @@ import pytest
 
 from nagphasecells.waveforms import WaveformError
 from nagphasecells.waveforms.crossings import (crossing_in, crossings, edge_delay, last_crossing, mean_between,
-                                               next_crossing, read_setup, read_wrdata, settling, value_at)
+                                               next_crossing, read_setup, read_wrdata, settling, unsettled,
+                                               value_at)
 
 CASES    = Path(__file__).parent / "cases" / "converter_post"
 COLUMNS  = ["time", "diff", "v(out)", "v(code)", "i(vsupply)", "v(xdut.stage_set)", "v(xdut.stage_reset)"]
@@ -307,6 +308,39 @@ def test_a_large_drift_with_a_tiny_last_step_is_bounded():
 def test_slowest_ratio_outside_zero_to_one_fails(slowest):
     with pytest.raises(WaveformError, match="slowest ratio"):
         settling(100e-12, 100e-12, 100e-12, slowest)
+
+
+# Nine values of a spacing of four; the sampled ones (0, 4, 8) stay at 100 ps
+@pytest.mark.parametrize("position", [5, 7])
+@pytest.mark.parametrize("offset_ps, settled", [(0.49, True), (0.51, False), (-0.49, True), (-0.51, False)])
+def test_span_between_the_sampled_values(position, offset_ps, settled):
+    values = [100e-12] * 9
+    values[position] += offset_ps * 1e-12
+    message = unsettled("delay", values, 4, SLOWEST)
+    if settled:
+        assert message is None
+        return
+    assert message.startswith(f"the delay has not settled: it spans {abs(offset_ps):.3f} ps over the last 5 periods")
+
+
+def test_span_counts_only_the_last_spacing():
+    values = [100e-12] * 9
+    values[3] += 5e-12
+    assert unsettled("duty", values, 4, SLOWEST) is None
+
+
+def test_drift_fails_on_its_residual_with_a_small_span():
+    # Steps of 0.13 ps over each spacing take the slowest ratio 0.9, which leaves 1.17 ps
+    values = [100e-12 + 0.13e-12 * index / 4 for index in range(9)]
+    message = unsettled("delay", values, 4, SLOWEST)
+    assert "spans 0.130 ps" in message
+    assert "extrapolated residual 1.170 ps" in message
+
+
+@pytest.mark.parametrize("count, spacing", [(8, 4), (3, 0)])
+def test_too_few_values_for_two_spacings_fail(count, spacing):
+    with pytest.raises(WaveformError, match="too few for two spacings"):
+        unsettled("delay", [100e-12] * count, spacing, SLOWEST)
 
 
 # ----------------------------------------------------------------------

@@ -247,11 +247,10 @@ of 1.98 to 7.06 ps. Every sample settled, also in a rerun of the same
 command under the settling check that spans every period of the last
 spacing and the duty as well, which gave the same ranges. Without the
 loop the design review's six samples spanned 41.6 to 61.6 %. The loop
-gain of about 1.7 is
-too low for the mismatch rows that the block must meet later (45 to 55 %
-in every sample), and the converter's own 47 to 53 % is missed in this
-run. The first stage's input pair (4/0.15 um, about 6.6 mV sigma from the
-sizing study's C1) sets most of the error. A loop that senses the latch's
+gain of about 1.7 is too low for the mismatch rows that the block must
+meet later (45 to 55 % in every sample), and the converter's own 47 to
+53 % is missed in this run. The first stage's input pair (4/0.15 um,
+about 6.6 mV sigma from the sizing study's C1) sets most of the error. A loop that senses the latch's
 two outputs, whose means differ by vdd x (2D - 1), would see about five
 times the signal of the limited chain and take the latch's own asymmetry
 out too, but it needs its pair biased near vdd / 2 and was not built in

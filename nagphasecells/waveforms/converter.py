@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import WaveformError
-from .crossings import (SETTLE_LIMIT_S, crossings, edge_delay, last_crossing, mean_between, next_crossing,
-                        read_setup, read_wrdata, settling, value_at)
+from .crossings import (crossings, edge_delay, last_crossing, mean_between, next_crossing, read_setup, read_wrdata,
+                        unsettled, value_at)
 
 CODES       = 16
 WAVE_FILE   = "converter_wave.txt"
@@ -170,25 +170,6 @@ def cycle_duty(wave, edges, vdd, start, end):
     return (fall - start) / (end - start) * 100
 
 
-def unsettled(what, values, setup, scale):
-    """Why values, one a period over the last two spacings, have not settled, or None.
-
-    The values of the last spacing must span at most the settling limit,
-    and the values two spacings, one spacing and no spacing back must
-    leave an extrapolated residual within it. scale turns a value into
-    seconds.
-    """
-    spacing = setup.settle_periods
-    times = [value * scale for value in values]
-    span = max(times[-spacing - 1:]) - min(times[-spacing - 1:])
-    settled = settling(times[-2 * spacing - 1], times[-spacing - 1], times[-1], setup.slowest_ratio)
-    if settled.settled and span <= SETTLE_LIMIT_S:
-        return None
-    return (f"the {what} has not settled: it spans {span * 1e12:.3f} ps over the last {spacing + 1} periods, "
-            f"moved {settled.step_s * 1e12:+.3f} ps over the last {spacing} periods, extrapolated residual "
-            f"{settled.residual_s * 1e12:.3f} ps (limit {SETTLE_LIMIT_S * 1e12:.2f} ps)")
-
-
 def measure_code(wave, edges, setup, vdd, code):
     period, spacing = setup.period_s, setup.settle_periods
     end = setup.code_end(code) - GUARD_PERIODS * setup.period_s
@@ -196,14 +177,14 @@ def measure_code(wave, edges, setup, vdd, code):
     # Delay of every period over the last two spacings, and the one before
     recent = [edge_delay(edges.stimulus_rises, edges.output_rises, end - (back + 1) * period, end - back * period)
               for back in range(2 * spacing + 1, -1, -1)]
-    problem = unsettled("delay", [edge.delay_s for edge in recent[1:]], setup, 1.0)
+    problem = unsettled("delay", [edge.delay_s for edge in recent[1:]], spacing, setup.slowest_ratio)
     if problem:
         raise WaveformError(problem)
 
     # Duty of every output cycle that ends in those periods, in time of a period
     duties = [cycle_duty(wave, edges, vdd, before.output_s, after.output_s)
               for before, after in zip(recent, recent[1:])]
-    problem = unsettled("duty", duties, setup, period / 100)
+    problem = unsettled("duty", [duty * period / 100 for duty in duties], spacing, setup.slowest_ratio)
     if problem:
         raise WaveformError(problem)
 

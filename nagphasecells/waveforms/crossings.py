@@ -258,3 +258,22 @@ def settling(earliest_s, middle_s, last_s, slowest_ratio, limit_s=SETTLE_LIMIT_S
     residual = abs(step) * shrink / (1 - shrink)
     settled = abs(step) <= limit_s and residual <= limit_s
     return Settling(step, ratio, residual, settled)
+
+
+def unsettled(what, values_s, spacing, slowest_ratio, limit_s=SETTLE_LIMIT_S):
+    """Why values_s, one a period over the last two spacings, have not settled, or None.
+
+    The values of the last spacing must span at most limit_s, and the
+    values two spacings, one spacing and no spacing back must leave an
+    extrapolated residual within it (settling).
+    """
+    if spacing < 1 or len(values_s) < 2 * spacing + 1:
+        raise WaveformError(f"{len(values_s)} {what} values are too few for two spacings of {spacing} periods")
+    last = values_s[-spacing - 1:]
+    span = max(last) - min(last)
+    settled = settling(values_s[-2 * spacing - 1], values_s[-spacing - 1], values_s[-1], slowest_ratio, limit_s)
+    if settled.settled and span <= limit_s:
+        return None
+    return (f"the {what} has not settled: it spans {span * 1e12:.3f} ps over the last {spacing + 1} periods, "
+            f"moved {settled.step_s * 1e12:+.3f} ps over the last {spacing} periods, extrapolated residual "
+            f"{settled.residual_s * 1e12:.3f} ps (limit {limit_s * 1e12:.2f} ps)")
