@@ -145,7 +145,7 @@ measured one but never slower than a time constant of 25 periods. The
 span catches a code that alternates or jumps between the periods four
 apart, and the extrapolation catches a slow drift. The slowest time
 constant is the coupling's at its slowest corner, about 18 periods at
-ss_hot (the design review, section 4), and a test holds the stated 25
+ss_hot (the design review, section 8), and a test holds the stated 25
 periods above twice the coupling's typical value. The offset loop's filter
 is about 25 periods open, and its gain of about 1.7 (the converter study,
 section 5) closes it to about 9, so the coupling stays the slowest. The

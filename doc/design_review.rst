@@ -19,19 +19,22 @@ converter and an inverter output buffer, on SKY130 and SG13G2 (the
 architecture, section 1).
 
 The plan's review found failing cases before design work began, and the plan
-was changed for each of them. A second reading found three more, which still
-hold. The tables below list every case with its fix, the test or run that
-must cover it, and what of that cover exists today. Where a part is not built
-yet, the Status column names the row of ``signoff/pending`` that holds it, if
-there is one.
+was changed for each of them. A second reading found three more. Later
+reviews of the changed plan and of the converter found further cases, and
+the plan was changed again for each. The tables below list every case with
+its fix, the test or run that must cover it, and what of that cover exists
+today. Where a part is not built yet, the Status column names the row of
+``signoff/pending`` that holds it, if there is one.
 
 ------------
 2  Findings
 ------------
 
 The findings of the plan's review are listed in the following table. R1 to
-R13 were found on the plan itself. R14 was found afterwards by a
-transistor-level check of the fixed core on SKY130 with ideal tail currents.
+R13 were found on the plan itself. R14 and R15 were found afterwards by
+transistor-level checks of the fixed core, R14 on SKY130 with ideal tail
+currents and R15 on SG13G2 with the weight DAC's unit sources and steering
+switches as tails.
 In the Status column, the two interpolator block rows are
 ``nagphasecells:block:interpolator_sky130`` and
 ``nagphasecells:block:interpolator_sg13g2``.
@@ -80,8 +83,14 @@ In the Status column, the two interpolator block rows are
      - Core-only code sweep on the schematic at ``ff_cold``, ``ss_cold``
        and the ss crossing with low resistance, before layout. The
        ``phase_inl`` and ``phase_dnl`` rows after extraction.
-     - Not built yet (core, core-only sweep). Pending in
-       ``nagphasecells:block:interpolator_sky130`` and
+     - Met on SKY130 on the schematic. The core integrates on MIM plates
+       of 1.4 periods at ``ff_cold``, chosen by the core study at
+       ``ff_cold``, ``ss_cold``, ``ss_hot``, ``nfast_pslow_hot`` and the ss
+       crossing with low passives, with the real weight DAC, switches and
+       converter (the core study). The sweep bench holds ``phase_inl`` and
+       ``phase_dnl`` on the schematic at the six locked corners in CI (the
+       phase interpolator datasheet, section 3). After extraction they wait
+       for the layout. SG13G2 is pending in
        ``nagphasecells:block:interpolator_sg13g2``.
    * - R3
      - The interpolation term was budgeted at a single edge rate. At
@@ -95,9 +104,12 @@ In the Status column, the two interpolator block rows are
        4.2).
      - The core-only sweep of R2 at ``ff_cold`` and at the crossing. The
        crossing run, outside CI.
-     - Not built yet. The sweep is pending in the two interpolator block
-       rows, the SKY130 crossing run in
-       ``nagphasecells:corners:crossings_sky130``.
+     - Met on SKY130 on the schematic. The core study holds the sum budget
+       at ``ff_cold`` (0.44 LSB INL, 0.23 LSB DNL with the skew and
+       mismatch terms) and at the ss crossing with low passives (0.42 and
+       0.22 LSB), where out itself gives 0.282 LSB INL and 0.088 LSB DNL
+       (the core study, section 5). The crossing run does not hold the
+       sweep yet (``nagphasecells:corners:crossings_sky130``).
    * - R4
      - Units of 16 um\ :sup:`2` sized at 27 C miss the tail row in the cold
        on SG13G2. A mirror Monte Carlo of 4 um by 4 um units gave 1.02 % at
@@ -169,7 +181,14 @@ In the Status column, the two interpolator block rows are
        architecture, section 4.4).
      - Both fault entries in both configurations. The fault's measured INL
        and DNL in the datasheet.
-     - Not built yet. Pending in ``nagphasecells:fault:unit_half_width``.
+     - Met on SKY130 on the schematic. Both entries use one patch that
+       halves the b0 unit in the size table. ``unit_half_width_dnl`` is
+       caught at every corner, with DNL up to 0.613 to 0.725 LSB, a margin
+       of 0.11 to 0.23 LSB. ``unit_half_width`` is not caught, with INL of
+       -0.522 to +0.613 LSB, and stands in ``signoff/pending`` as
+       ``interpolator_sky130:faults:unit_half_width`` with its figures (the
+       phase interpolator datasheet, section 4). The SG13G2 entries wait
+       for its sweep (``nagphasecells:fault:unit_half_width``).
    * - R8
      - The crossing corners (ss with low resistance, ff with high) are not
        locked corners, so ``signoff sim --corner`` cannot reach them in the
@@ -212,11 +231,14 @@ In the Status column, the two interpolator block rows are
      - The sizing code's headroom table. The schematic sweep at
        ``ss_cold`` on SG13G2.
      - The sizing code's headroom table is recomputed with body effect at
-       every locked corner (the sizing study, section 6). It finds ss_hot
-       the tightest corner on both kits, not ss_cold, and the SG13G2 pair
-       VGS 0.68 V at ss_cold, not 0.59 V. The SG13G2 pair was doubled to
-       10.4 um for headroom. The SG13G2 sweep and the linearity of that
-       pair are pending in ``nagphasecells:block:interpolator_sg13g2``.
+       every locked corner (the sizing study, section 6), and finds ss_hot
+       the tightest corner on both kits. In the SKY130 block the lowest unit
+       drain sits 45 mV above the unit's need at ss_hot and at least
+       120 mV above it at the other corners, more than the table's 2 mV
+       because the buffer holds the conducting pair's gate at vdd (the
+       core study, section 6). The SG13G2 pair was doubled to 10.4 um for
+       headroom, and its sweep is pending in
+       ``nagphasecells:block:interpolator_sg13g2``.
    * - R11
      - The tail row spans three supplies and carries no reason, so the
        sign-off command refuses a deck with fixed voltages ("never uses
@@ -239,8 +261,11 @@ In the Status column, the two interpolator block rows are
      - The sweep bench's settling check, which is to share the converter
        bench's: the crossings of every period of a code's last settling
        spacing must span at most 0.5 ps.
-     - Not built yet (sweep bench). Pending in the two interpolator block
-       rows.
+     - Met on SKY130. The sweep bench holds code 0 for 64 periods and
+       every other code for 40, and its post script fails a code whose
+       delays over the last settling spacing span more than 0.5 ps or whose
+       extrapolated residual exceeds 0.5 ps. Every code settled at the six
+       corners in CI (the phase interpolator datasheet, section 2).
    * - R13
      - A fault build that cannot draw a half-width unit fails, and a failed
        build does not count as a catch.
@@ -273,17 +298,59 @@ In the Status column, the two interpolator block rows are
      - Core-only code sweep at ``ff_cold``, ``ss_cold`` and the ss
        low-resistance crossing with the chosen pair size. The ``phase_inl``
        and ``phase_dnl`` rows after extraction.
-     - Not built yet (core, core-only sweep). Pending in the two
-       interpolator block rows.
+     - Met on SKY130 on the schematic. The core study ran pairs of 2, 4
+       and 8 um. W = 8 um raised the core's DNL to 0.43 LSB at the ss
+       crossing with low passives, and W = 2 um left the units 0.404 V at
+       ss_hot, under their 0.427 V, so the block keeps W = 4 um. Gate
+       capacitors on the buffer outputs lower the step at codes 1 and 2,
+       and a keep-alive current was not needed (the core study, sections 4
+       to 6). After extraction the rows wait for the layout.
+   * - R15
+     - On SG13G2 the interpolation term alone exceeds its budget of
+       0.45 LSB INL and 0.20 LSB DNL before converter, extraction and
+       mismatch are added. With pairs of W = 5.2 um and L = 0.13 um in two
+       fingers, 2 kOhm and 1.75 pF per output and an ideal CML drive of
+       0.25 V, the core gave INL 0.58 and DNL 0.32 LSB at tt, 0.49 and
+       0.29 LSB at ss_cold, 0.60 and 0.34 LSB at ff_cold with resistors
+       15 % low, and 0.60 and 0.31 LSB at ss_hot. The error is a step at
+       codes 1 and 2, where the starved pair steers its few units late, on
+       top of the integrator's bow. Ideal tails give the same shape (0.54
+       and 0.24 LSB), so the DAC's capacitance is not the cause. A smaller
+       input swing of 0.15 V is worse (1.01 and 0.49 LSB), and so is a
+       larger one of 0.4 V (0.65 and 0.41 LSB).
+     - Serious
+     - The core study varies at least the time constant, the input edge
+       time at the pair gates and a small keep-alive current in both
+       tails, and the plan takes its choice from the study. Single runs
+       gave 0.39 and 0.22 LSB at tt with 3.5 pF, 0.60 and 0.21 LSB at tt,
+       0.53 and 0.20 LSB at ss_cold and 0.62 and 0.21 LSB at ff_cold with
+       300 ps edges, 0.56 and 0.16 LSB at tt with 500 ps edges, and 0.41
+       and 0.21 LSB at tt with 2 uA of keep-alive current. The sum budget
+       is held with the chosen core at every locked corner (the
+       architecture, section 3.4).
+     - The core study on the schematic, with the real weight DAC and
+       switches, at ``ff_cold``, ``ss_cold``, ``ss_hot`` and the ss
+       low-resistance crossing on both kits. The ``phase_inl`` and
+       ``phase_dnl`` rows after extraction.
+     - Met on SKY130 on the schematic. The core study varied the time
+       constant (1.23 to 2.8 periods at ``ff_cold``), the pair width, the
+       edge at the pair gates and a keep-alive current at ``ff_cold``,
+       ``ss_cold``, ``ss_hot``, ``nfast_pslow_hot`` and the ss crossing with
+       low passives, and chose gate capacitors on the buffer outputs, which
+       lower the step at codes 1 and 2. The chosen core's crossing gives at
+       most 0.425 LSB INL and 0.197 LSB DNL, and out 0.302 and 0.100 LSB,
+       and the sum budget holds with 0.44 and 0.23 LSB at ``ff_cold`` (the
+       core study, sections 4 and 5). The SG13G2 core study is not made
+       yet, and its 10.4 um pair (the sizing study, section 6) is pending
+       in ``nagphasecells:block:interpolator_sg13g2``.
 
 -------------------------------------------
 3  Cases from a second review of the plan
 -------------------------------------------
 
 A second reading of the plan found three more cases. They were worked from
-the plan's own figures and were not simulated. All three hold for the plan as
-it stands, and none of the parts that they concern is built yet. They are
-listed in the following table.
+the plan's own figures and were not simulated, and the plan was changed for
+all three. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -347,12 +414,460 @@ listed in the following table.
        cases for an alternation with an even spacing, an oscillation with
        the period of the spacing, a jump between the periods a spacing
        apart and a slow drift. The sweep bench is to share it.
-     - The check runs in the converter bench at the six corners in CI.
-       The sweep bench is not built yet. Pending in the two interpolator
-       block rows.
+     - Met on SKY130. The check runs in the converter bench and in the
+       sweep bench at the six corners in CI. A hold of 32 periods left
+       code 8 at ss_hot 0.70 ps from its final phase by the extrapolation,
+       and the check failed it, so the sweep holds 40 (the core study,
+       section 3). The measured CI time is in the README. SG13G2 is pending
+       in ``nagphasecells:block:interpolator_sg13g2``.
+
+--------------------------------
+4  Review of the changed plan
+--------------------------------
+
+The plan as changed for S1 to S3 and R15 was reviewed once more against
+the requirements. The review simulated a transistor-level core with ideal
+tails and an AC-coupled converter of self-biased inverters, sized within
+the 200 uA of the budget, on both kits. Four faults held, and the plan
+was changed for each. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 16 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - V1
+     - The current of a self-biased inverter is set by VDD - VTn -
+       abs(VTp), which collapses at the slow cold corner. A 1/2 um SKY130
+       inverter draws 25 uA at tt, 1.0 uA at ss, 1.62 V and -40 C, and
+       52 uA at ff_cold. At SKY130 ss_cold with 1.75 pF in the core, the
+       converter sees 55 mV peak to peak at code 0 and 31 mV at code 8. It
+       gives 65 % duty at code 0, 71 % at code 15 and no edges at code 8,
+       and with 4.12 pF no edges at codes 0, 8 and 15. At SG13G2 ss_cold,
+       ideal triangles of 44 mV give no edges at codes 0 and 8. The
+       operating point looks normal, and the duty bench was planned at
+       the skewed corners only.
+     - Serious
+     - A current-biased differential preamplifier (NMOS inputs, resistive
+       loads, tail from the bias mirror) raises the swing to a few hundred
+       mV in front of the coupling capacitors (the architecture, sections 1
+       and 3.1).
+     - A bench of the converter alone, fed the core's swing at codes 0, 8
+       and 15 at all six corners on both kits, on which out must toggle
+       and stay within 46 to 54 %. The duty bench at ``ss_cold`` on the
+       schematic before layout.
+     - Partly met. The SKY130 converter bench feeds the core's waveform
+       for all 16 codes at the six corners in CI and fails a run in which
+       out misses an edge or does not reach both rails. The duty holds
+       49.4 to 49.8 % (the converter datasheet, section 3). The SG13G2
+       structure of the converter study switched at every code at
+       ss_cold, tt, ff_cold and nfast_pslow_hot with 50.0 to 50.4 % (the
+       converter study, section 8), but the SG13G2 configuration has no
+       converter bench yet (``nagphasecells:block:interpolator_sg13g2``).
+       The duty bench is not built yet (the two interpolator block rows).
+   * - V2
+     - The converter needs 0.3 to 0.8 ns to resolve a ramp of 20 to
+       45 mV/ns, and the slope that it sees changes with the code, so its
+       delay changes with the code too. On ideal triangles it added INL
+       0.63 and DNL 0.35 LSB at SKY130 tt, 0.74 and 0.39 LSB at
+       nfast_pslow_hot, and 2.07 and 0.69 LSB at SG13G2 tt. A 4.12 pF core
+       with 0.21 and 0.11 LSB at its own crossing gave 0.73 and 0.35 LSB
+       at out, and with the rest of the budget both rows fail at
+       nfast_pslow_hot. The budget held no converter term.
+     - Serious
+     - The linearity budget gets a converter row. The core's levers are
+       chosen from the phase at out, with the preamplifier and converter
+       in place, and the converter resolves in well under T/8 (the
+       architecture, section 3.4).
+     - The converter bench alone. The core study, printing INL and DNL at
+       the core and at out side by side at ``tt``, ``nfast_pslow_hot``,
+       ``ss_cold`` and ``ff_cold`` on both kits.
+     - Met on SKY130 on the schematic. The converter's stretch rows print
+       3.75 to 6.93 ps of spread and 2.06 to 3.14 ps of step at the six
+       corners in CI (the converter datasheet, section 3). The core study
+       prints INL and DNL at the core and at out side by side at
+       ``ff_cold``, ``ss_cold``, ``ss_hot``, ``nfast_pslow_hot``, the ss
+       crossing with low passives and ``tt``, and with the converter in
+       place out stays within 0.302 LSB INL and 0.100 LSB DNL for the
+       chosen core (the core study, section 4). The SG13G2 converter and
+       core are not built yet (``nagphasecells:block:interpolator_sg13g2``).
+   * - V3
+     - A short coupling time constant bends the INL, at code 8 by
+       +0.36 LSB at 2.3 ns, +0.11 LSB at 7.7 ns and +0.02 LSB at 31 ns. A
+       long one leaves a slow tail that a check between successive periods
+       does not see. With 2 pF of coupling the check passed while out was
+       still 6.4 ps (0.16 LSB) from its final phase, and the core alone at
+       ss_cold with 4.12 pF passed it with 1.3 to 1.7 ps still to settle.
+     - Serious
+     - The coupling time constant is at least ten periods, and every bench
+       precharges the coupling capacitors at its start. The sweep bench
+       compares crossings m periods apart, with m T at least twice the
+       slowest time constant, or judges an extrapolated residual (the
+       architecture, section 3.8).
+     - A sweep-bench case with 2 pF of coupling, whose code 1 phase must
+       agree within 0.5 ps with that of a 100-period hold. The converter
+       bench at two coupling time constants.
+     - Met on SKY130. The converter couples through 30.0 ns (12.0
+       periods), which a test holds above ten periods (the converter
+       datasheet, section 1). The sweep-bench case ran at ``tt`` with the
+       coupling at 2 pF: code 1 came out 1171.426 ps after the I edge with
+       the bench's hold of 40 periods and 1171.314 ps with a hold of 100,
+       0.112 ps apart (the core study, section 3). The SG13G2 converter is
+       not built yet.
+   * - V4
+     - The jitter estimate took a slope of 0.16 V/ns, but the integrating
+       node slews at I/C = 91 mV/ns. Its kT/C noise alone then gives about
+       0.75 ps, and 1.15 ps at 4.12 pF, against the stretch figure of
+       0.5 ps.
+     - Minor
+     - The estimate is corrected, and the stretch row is expected to stay
+       unmet unless the core study finds current to spare (the
+       architecture, section 3.7).
+     - The jitter bench at ``tt``.
+     - Not built yet (jitter bench). Pending in the two interpolator block
+       rows.
+
+The same review found that 2 uA of keep-alive current in both tails
+lowers the INL at SKY130 tt with ideal tails from 0.42 to 0.28 LSB but
+raises DNL(15) by 0.35 LSB, which the closure of the quadrant catches, so
+the core study must measure it as a gain trim. With a converter that
+worked, the duty at out stayed within 50.0 to 50.7 % for 49 % and 51 %
+input duty at SKY130 tt and both skewed corners, and was 50.2 % at SG13G2
+nfast_pslow_hot. One-code steps of the core alone settled within seven
+periods at ss_cold with 4.12 pF.
+
+----------------------------------------------------------------
+5  Review of the converter cell, area table and mismatch rows
+----------------------------------------------------------------
+
+The plan was then changed to make the converter a cell with its own bench
+and stretch rows, to take the area per kit from the signed-off cells, and
+to add rows that hold the specification's limits over 20 mismatch
+samples. This version was reviewed against the requirements with a
+one-pole model of the core that reproduces the linearity table of the
+architecture, section 3.4. The review found three serious faults and one
+minor one, listed in the following table, and the plan was changed for
+each. It confirmed that both area columns add up, that 47 to 53 % fits
+the duty budget, that 5.9 ps is 0.15 LSB, and that no row eases a limit
+of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 16 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - W1
+     - Every code crosses zero at nearly the same slope, I/C = 91 mV/ns
+       (within 1 % over codes 2 to 15). Only the swing and the shape of the
+       wave before the crossing change with the code (113 mV at code 0,
+       62 mV at code 8). A converter bench on scaled triangles therefore
+       sees slopes that the block never shows. A linear pole of 100 ps
+       moves no crossing of a scaled triangle, but on the core's waves it
+       delays code 0 by 101.0 ps and code 2 by 93.6 ps (0.19 LSB INL,
+       0.09 LSB DNL). The converter row could pass where the block fails,
+       or fail where it passes. The plan also gave 0.2 V of differential
+       swing.
+     - Serious
+     - The converter bench is fed the core's summed wave for all 16
+       codes, from two ideal switched currents weighted 16 - k and k into
+       the chosen R and C at each corner. It prints the delay spread over
+       the codes and the largest step between adjacent codes (3.1 ps, or
+       0.08 LSB). The swing is given as I T / 2C (the architecture,
+       sections 1, 3.4 and 4.1).
+     - The converter bench with ``converter_delay_spread`` and
+       ``converter_delay_step`` at every locked corner. The core study,
+       printing INL and DNL at the core and at out side by side.
+     - Met on SKY130. The converter bench is fed in this way through the
+       kit's resistor pair and 2.06 pF per node and prints both rows at the
+       six corners in CI (the converter datasheet, sections 2 and 3). The
+       chosen core has 2.35 pF plates, so the converter bench's core is
+       faster than the block's (``nagphasecells:miss:converter_bench_core_cap``),
+       and the block's own sweep, with the real core, judges the pair at out
+       at the six corners (the phase interpolator datasheet, section 3). The
+       core study prints INL and DNL at the core and at out side by side.
+       The SG13G2 configuration has no converter bench yet
+       (``nagphasecells:block:interpolator_sg13g2``).
+   * - W2
+     - With at least 21 periods a code, a sweep takes 0.84 us of transient
+       and a duty run at two input duties 1.68 us. Twenty samples of both
+       come to 50.4 us a kit, about 196 CPU minutes at the measured rate,
+       which adds 24.5 minutes to CI on 8 cores and 98 minutes on 2, past
+       the limit of 60 minutes.
+     - Serious
+     - The three mismatch rows share one transient a sample at 50 % input
+       duty, with the phase taken from the rising edges of out and the
+       duty from both edges. The verification-time estimate carries the
+       line (the architecture, sections 3.8 and 4.1).
+     - The measured time of each bench per corner and sample on both
+       kits in the README's table, with the mismatch rows in CI.
+     - Not built yet. The README's table gives the time of each CI step
+       on 8 and 2 cores, with the SKY130 converter bench at about
+       3.5 minutes a corner on one core. Neither configuration holds the
+       sweep or duty bench or the mismatch rows yet (the two interpolator
+       block rows).
+   * - W3
+     - A crossing run over codes 0, 1, 8, 15 and 16 forms only DNL(0) and
+       DNL(15). With a time constant of 0.5 periods DNL(2) is 0.54 LSB and
+       fails, while the short run prints DNL(0) = -0.11 LSB, DNL(15) =
+       -0.20 LSB and INL(8) = 0.99 LSB, and passes.
+     - Serious
+     - The crossing run sweeps all 16 codes, once, outside CI (the
+       architecture, section 4.2).
+     - The crossing run of each kit with the full sweep.
+     - Not met yet. The full 16-code sweep bench exists and runs in CI at
+       the six locked corners, and the core study ran it at the ss crossing
+       with low passives, but the SKY130 crossing run still holds the tail
+       and converter benches only
+       (``nagphasecells:corners:crossings_sky130``). The SG13G2 crossing
+       run has not been made (``nagphasecells:corners:crossings_sg13g2``).
+   * - W4
+     - The SG13G2 capacitor row stopped at 3.5 pF per node, but 2.8
+       periods at ff_cold need 4.12 pF at 2 kOhm, and 5.28 pF at the
+       SG13G2 load of 1.56 kOhm. A block 118.44 um wide leaves only about
+       412 um\ :sup:`2` of packing slack beside the weight DAC.
+     - Minor
+     - The capacitor row is worked out per kit, and the kit's MIM
+       capacitor above the weight DAC is the first area lever (the
+       architecture, section 3.6).
+     - The SG13G2 floorplan estimate before layout. The ``area`` row after
+       extraction.
+     - Not built yet. The plan's area table gives 2 x 2.64 to 5.28 pF on
+       SG13G2, with about 50 um\ :sup:`2` of slack (the architecture,
+       section 3.6). The SG13G2 size table holds no integrating capacitor
+       yet. The floorplan estimate is pending in
+       ``nagphasecells:block:interpolator_sg13g2`` and the area row in
+       ``interpolator_sg13g2:spec:area``.
+
+-----------------------------------------
+6  Converter on the core's waveform
+-----------------------------------------
+
+Before the converter's design began, the plan's converter was simulated on
+the core's waveform for all 16 codes, from ideal switched currents into
+2 kOhm and 2.06 pF, with SKY130 transistors and ideal resistors and
+capacitors. It had an NMOS-input preamplifier (W = 6 um, 6 kOhm loads,
+240 uA tail from a mirror), coupling of about 140 ns into self-biased
+inverters (the first 1.0/2.2 um) and a chain into the fan-out-of-four
+load. The run confirmed W1, with a slope at the crossing of 77.7 mV/ns at
+codes 0 and 2 to 15 and 68.0 mV/ns at code 1, and found X1. The structure
+that the review of section 7 then named was simulated in the same way at
+ss_cold, tt, ff_cold and nslow_pfast_cold. Its duty held within 49.1 to
+50.3 % at every corner tried, which answers X1 and Y1, and these runs
+found X2 and X3. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 16 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - X1
+     - A self-biased inverter at its trip point carries a current set by
+       VDD - VTn - abs(VTp), which a preamplifier in front does not change.
+       A 1.0/2.2 um inverter draws 26.9 uA at tt, 0.48 uA at ss_cold and
+       75 uA at ff_cold on SKY130, and 23 uA, 1.9 uA and 54 uA on SG13G2.
+       The plan's converter met the stretch rows at tt only just (5.84 ps
+       of spread, 2.87 ps of step, 50.9 to 51.1 % duty, 422 uA) and nearly
+       at ff_cold (6.19 ps of spread). At ss_cold its delay was 0.99 to
+       1.18 ns, its spread 190 ps (4.9 LSB), its step 44 ps and its duty
+       51.5 to 58.4 %. Larger first inverters, more preamplifier current
+       and a second gain stage each improved tt by a factor of 2 at most
+       and did not rescue ss_cold. A cross-coupled latch made tt worse
+       (39 ps, with hysteresis). Low-threshold inverters gave 10.3 ps at
+       ss_cold but 15.6 ps at tt, and are not among the specification's
+       devices.
+     - Serious
+     - A study chooses the converter's structure. The gain up to a
+       near-rail swing must come from stages whose speed a bias current
+       sets, and a self-biased inverter may only square a signal that
+       already swings well past its trip point. The plan names the
+       candidates, and the study keeps the figures of those that fail
+       (the architecture, sections 1 and 3.5).
+     - The converter bench with its three stretch rows at every locked
+       corner and crossing on both kits. One run of the chosen structure
+       at SG13G2 ``ss_cold`` before it is chosen.
+     - Partly met. The converter study compared five structures at
+       ss_cold, tt and ff_cold and keeps their figures, and the plan's
+       converter stopped toggling at ss_cold (the converter study,
+       section 3). The chosen SKY130 structure meets the duty row at the
+       six corners in CI and misses the spread row at ss_hot (6.93 ps)
+       and nfast_pslow_hot (5.95 ps) and the step row at ss_hot (3.14 ps)
+       (the converter datasheet, section 3). At the five crossings outside
+       CI it misses at the two hot ones at the lowest supply
+       (``nagphasecells:crossing:sky130_converter_hot``). Re-sized for
+       SG13G2, the structure switched at every code at ss_cold, tt,
+       ff_cold and nfast_pslow_hot in one study run, with each stage
+       output at least 0.39 V past the next gate's trip point at ss_cold,
+       and missed the spread and step rows by far (the converter study,
+       section 8). The SG13G2 bench and crossings are pending in
+       ``nagphasecells:block:interpolator_sg13g2`` and
+       ``nagphasecells:corners:crossings_sg13g2``.
+   * - X2
+     - At nfast_pslow_hot (1.62 V, 125 C) a pulse of three inverters and a
+       NAND was too short for the slow PMOS. The latch output reached only
+       1.04 V and never reset. Five inverters fixed it at the three codes
+       that were run. On SG13G2 at ff_cold a reset pulse of three
+       inverters lasted about 60 ps and reached only 0.33 V, and the
+       output stuck high. Five inverters fixed it there too.
+     - Serious
+     - The widths of the set and reset pulses are checked at every locked
+       corner and crossing, and the bench fails when out does not toggle
+       (the architecture, section 1).
+     - The converter bench at ``nfast_pslow_hot`` and at the crossings.
+     - Partly met on SKY130. Each pulse is five inverters long (the
+       converter datasheet, section 1). The bench fails a run in which
+       out misses an edge or does not come within 10 % of both rails,
+       and it passes at the six corners in CI, nfast_pslow_hot included.
+       The crossing run outside CI gave figures at all five SKY130
+       crossings (the converter study, section 6). The bench does not
+       measure the pulse widths. The review of section 8 found that the
+       pulses reach the rail with at least 26 ps to spare at every corner
+       and at the two crossings that it tried. The SG13G2 converter bench
+       is not built yet (``nagphasecells:block:interpolator_sg13g2``).
+   * - X3
+     - The converter's delay spread of 10.5 to 15.4 ps exceeds its 5.9 ps
+       share of the INL budget, so the worst-case sum reaches about
+       1.05 LSB. In practice the terms do not add. The same runs' delays,
+       added to the crossings of the ideal core (2 kOhm, 2.06 pF, instant
+       current steps, INL 0 to 0.30 LSB and DNL -0.07 to 0.08 LSB alone),
+       give INL -0.11 to 0.30 LSB and DNL -0.22 to 0.07 LSB at out over
+       ss_cold, tt, ff_cold and nslow_pfast_cold. The converter's delay
+       dips at the low codes, where the core's bow is largest.
+     - Minor
+     - The converter rows stay stretch rows, as indicators. The core study
+       judges every choice at out, with the converter's measured delay in
+       the sum, and the preamplifier's loaded time constant remains the
+       lever where the sum runs short (the architecture, sections 3.4 and
+       4.1).
+     - The ``phase_inl`` and ``phase_dnl`` rows at out on the schematic
+       and after extraction. The converter bench's stretch rows at the
+       six corners.
+     - Met on SKY130 on the schematic. The sweep bench holds
+       ``phase_inl`` and ``phase_dnl`` at out at the six corners in CI (the
+       phase interpolator datasheet, section 3), and the core study puts
+       the converter's measured delay into the sum: out less core is -0.132
+       to 0 LSB of INL and -0.083 to +0.049 LSB of DNL at ``ff_cold`` for
+       the chosen core, so the converter takes out part of the core's bow
+       (the core study, section 5). The rows after extraction wait for the
+       layout (``interpolator_sky130:spec:phase_inl``).
+
+The named structure was also re-sized for SG13G2 and run on the SG13G2
+core's waveform (1.56 kOhm and 2.64 pF, the same 4.12 ns time constant)
+at ss_cold, tt, ff_cold and nfast_pslow_hot. It switched at every corner,
+with 17.3 to 25.5 ps of spread, and its delays added to the ideal core's
+crossings gave 0.29 to 0.42 LSB INL and 0.19 to 0.26 LSB DNL at out. Its
+stages took their input bias from a divider at 0.80 VDD, which does not
+track the threshold, so at ss_cold a stage tail kept only 0.14 V and
+passed 86 uA against 96 uA at tt. A replica bias was named as the next
+lever and was not simulated.
+
+--------------------------------------------
+7  Hand-worked review of the converter
+--------------------------------------------
+
+The converter structure that X1 called for was reviewed by hand against
+the requirements and the plan, with gate delays from the kit's
+standard-cell timing tables. The review found three serious faults and
+one minor one, listed in the following table, and the plan was changed
+again. It confirmed that the latch can neither stick nor lock into the
+inverted phase at power-up or after a code change, and that a missed
+pulse costs at most half a period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 16 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - Y1
+     - A NAND latch sets its output through one gate and resets it
+       through two. The second NAND's fall adds 82 ps at SKY130 ss,
+       -40 C and 1.60 V (``nand2_2``, 80 ps input edge, 5 fF), which is
+       3.3 % of the period, and 44 ps (1.8 %) at tt, so matched stages
+       still give 53.3 % at ss_cold. A NOR latch is worse (8.9 %). The
+       term moves with the corner, so no fixed skew cancels it.
+     - Serious
+     - The shorter path of the latch carries a matched delay, and the
+       converter bench prints the difference between the set and reset
+       paths (the architecture, sections 1 and 3.5).
+     - The converter bench at ``tt``, ``ss_cold`` and both skewed
+       corners, with ``converter_duty`` for every code.
+     - Met on SKY130 on the schematic. A transmission gate in the set
+       path stands in for the second gate. The bench prints the set less
+       reset difference and the duty for every code at the six corners in
+       CI. The set path is 5.3 to 14.5 ps slower, and the duty holds
+       49.4 to 49.8 % (the converter datasheet, sections 1 and 3). The
+       SG13G2 converter bench is not built yet
+       (``nagphasecells:block:interpolator_sg13g2``).
+   * - Y2
+     - A complementary self-biased amplifier gives its input devices less
+       voltage than an inverter at its trip point gets, so it carries less
+       than 0.48 uA per 1.0/2.2 um at SKY130 ss_cold and less than 1.9 uA
+       on SG13G2. Tails from the bias mirror only take more of the 1.62 V.
+     - Serious
+     - Dropped from the candidates (the architecture, section 1).
+     - The structure study, which keeps the rule that a bias current sets
+       the speed of every stage.
+     - Met. The converter study holds the rule, and every gain stage of
+       the chosen converter has its speed set by a tail from the bias
+       input (the converter study, section 1, and the converter
+       datasheet, section 1).
+   * - Y3
+     - The latch candidate had no coupling capacitors. DC-coupled, 51 %
+       input duty leaves 6.4 mV of core offset, which moves each crossing
+       by 82 ps, so out shows 56.6 % at every corner, and a preamplifier
+       offset of 3 mV adds 3.1 %. The stage output also cannot fall below
+       vdd - VGS, which is 0.49 V at SG13G2 ss_cold, inside the gate's
+       transition region, and about 0.87 V at ff_cold, above the latch's
+       trip point, so out would stick.
+     - Serious
+     - Coupling capacitors sit between the preamplifier and the two
+       stages. The stages' input bias puts their output low level well
+       under the latch's trip point at ``ff_cold`` while their input
+       devices stay saturated at ``ss_cold`` (the architecture,
+       section 1).
+     - The converter bench at every locked corner on both kits. The duty
+       bench with 49 % and 51 % input duty.
+     - Partly met. The SKY130 converter couples through MIM capacitors
+       into the two stages, whose inputs a replica biases. Their outputs
+       swing from 0.11 to 0.23 V up to within 8 mV of the supply at codes
+       0 and 8 at the six corners (the converter study, section 7), and
+       the bench runs at those corners in CI. With 49 % and 51 % input
+       duty the converter alone stays within 47.60 to 51.44 % (the
+       converter datasheet, section 3). Because the gain chain in front
+       of the coupling limits, input duty error and offsets reach the
+       duty again, which finding Z1 covers. The SG13G2 converter
+       bench and the duty bench are not built yet (the two interpolator
+       block rows).
+   * - Y4
+     - Section 1 of the plan still named squaring inverters as the
+       converter's parts, and section 3.5 still judged the converter on
+       symmetric triangles.
+     - Minor
+     - Both sentences were changed.
+     - None needed.
+     - Changed in the architecture, sections 1 and 3.5.
 
 -----------------------------------------------
-4  Review of the SKY130 converter
+8  Review of the SKY130 converter
 -----------------------------------------------
 
 The SKY130 converter that the converter study chose (four resistor-loaded
@@ -425,7 +940,7 @@ about 18 periods. The reviewer did not check area, extraction, noise,
 supply ramps or a shared supply.
 
 -----------------------------------------------
-5  Findings checked and left as they stand
+9  Findings checked and left as they stand
 -----------------------------------------------
 
 The review also reported that a crossing miss listed in ``signoff/pending``

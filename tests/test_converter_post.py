@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import functools
 import math
 import os
 import subprocess
@@ -17,6 +18,9 @@ from nagphasecells.__main__ import main
 from nagphasecells.waveforms import WaveformError
 from nagphasecells.waveforms.converter import (CODES, GUARD_PERIODS, CodeFigures, Setup, command, measure,
                                                read_converter_setup, read_converter_wave, report_lines, summarize)
+
+import run_folders
+from run_folders import log_folder, printed
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "converter_post"
@@ -50,34 +54,19 @@ SUPPLY_A   = [(300 + 5 * code) * 1e-6 for code in range(CODES)]
 SET_LEAD   = [(40 + code) * 1e-12 for code in range(CODES)]
 RESET_LEAD = [(30 + 2 * code) * 1e-12 for code in range(CODES)]
 
+# Shared helpers at this file's setup and constants
+period_codes    = functools.partial(run_folders.period_codes, extra=EXTRA)
+measured_period = functools.partial(run_folders.measured_period, setup=SETUP)
+pulse_wave      = functools.partial(run_folders.pulse_wave, ramp_s=RAMP_S)
+setup_line      = functools.partial(run_folders.setup_line, "converter_setup", SETUP)
+run_folder      = functools.partial(run_folders.run_folder, names=NAMES, wave_name="converter_wave.txt",
+                                    log=setup_line())
+environ         = functools.partial(run_folders.environ, vdd=VDD)
+
 
 # ----------------------------------------------------------------------
 # Synthetic waves
 # ----------------------------------------------------------------------
-def period_codes(setup):
-    """Code and whole periods left in its hold, for every period of the wave."""
-    listing = []
-    for code in range(CODES):
-        first = 0 if code == 0 else setup.warm_periods + code * setup.hold_periods
-        last = setup.warm_periods + (code + 1) * setup.hold_periods
-        listing += [(code, last - 1 - index) for index in range(first, last)]
-    return listing + [(CODES - 1, 0)] * EXTRA
-
-
-def pulse_wave(time, edges, high):
-    """A wave of straight ramps through the given (instant, rising) edges, starting low."""
-    points, level, previous = [(time[0], 0.0)], 0.0, -np.inf
-    for instant, rising in edges:
-        if rising == (level > 0) or instant - RAMP_S <= previous:
-            continue
-        target = high if rising else 0.0
-        points += [(instant - RAMP_S / 2, level), (instant + RAMP_S / 2, target)]
-        level, previous = target, instant
-    points.append((time[-1], level))
-    instants, levels = zip(*points)
-    return np.interp(time, instants, levels)
-
-
 def synthetic_wave(delay_s=None, duty=None, supply_a=None, latch=True, silent=(), code_setup=None, setup=SETUP):
     """Triangle stimulus and square output with chosen figures per code.
 
@@ -114,28 +103,12 @@ def synthetic_wave(delay_s=None, duty=None, supply_a=None, latch=True, silent=()
     staircase = period_codes(code_setup or setup)[:len(listing)]
     codes = np.array([code for code, _ in staircase], dtype=float)[np.minimum(period_index, len(staircase) - 1)]
 
-    wave = {"time": time, "diff": stimulus, "v(out)": pulse_wave(time, output_edges, VDD), "v(code)": codes,
+    wave = {"time": time, "diff": stimulus, "v(out)": pulse_wave(time, output_edges, 0.0, VDD), "v(code)": codes,
             "i(vsupply)": -(current + ripple), "v(vdd)": np.full_like(time, VDD)}
     if latch:
-        wave["v(xdut.stage_set)"] = pulse_wave(time, sorted(set_edges), VDD)
-        wave["v(xdut.stage_reset)"] = pulse_wave(time, sorted(reset_edges), VDD)
+        wave["v(xdut.stage_set)"] = pulse_wave(time, sorted(set_edges), 0.0, VDD)
+        wave["v(xdut.stage_reset)"] = pulse_wave(time, sorted(reset_edges), 0.0, VDD)
     return wave
-
-
-def setup_line():
-    return (f"converter_setup period_s={SETUP.period_s:g} start_s={SETUP.start_s:g} "
-            f"warm_periods={SETUP.warm_periods} hold_periods={SETUP.hold_periods} "
-            f"settle_periods={SETUP.settle_periods} slowest_tau_periods={SETUP.slowest_tau_periods:g}")
-
-
-def run_folder(folder, wave, log=None):
-    """A run folder as the deck leaves it: the wave table and run.log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    names = [name for name in NAMES if name in wave]
-    table = np.column_stack([wave[name] for name in names])
-    np.savetxt(folder / "converter_wave.txt", table, fmt="%.9e", header=" ".join(names), comments="")
-    (folder / "run.log").write_text("ngspice output\n" + (setup_line() if log is None else log) + "\n")
-    return folder
 
 
 @pytest.fixture(scope="module")
@@ -146,14 +119,6 @@ def good_wave():
 @pytest.fixture(scope="module")
 def good_folder(tmp_path_factory, good_wave):
     return run_folder(tmp_path_factory.mktemp("run"), good_wave)
-
-
-def environ(folder, vdd=VDD, corner="tt"):
-    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": corner}
-
-
-def printed(text, name):
-    return [float(line.split("=")[1]) for line in text.splitlines() if line.split("=")[0].strip() == name]
 
 
 def measure_error(wave, setup=SETUP):
@@ -395,10 +360,6 @@ def test_alternating_duty_with_an_even_spacing(sign, swing_ps, settled):
 # ----------------------------------------------------------------------
 # Missing and late edges
 # ----------------------------------------------------------------------
-def measured_period(code):
-    return SETUP.warm_periods + (code + 1) * SETUP.hold_periods - 1 - GUARD_PERIODS
-
-
 def test_output_silent_in_one_measured_period_fails_naming_the_code():
     message = measure_error(synthetic_wave(silent={measured_period(5)}))
     assert message.startswith("code 5: the output has no edge between the stimulus edges")
@@ -706,25 +667,19 @@ def test_hold_just_short_of_and_just_with_room(tmp_path, extra, room):
     ("time diff v(out) v(code)\n0 0 0 0\n1e-9 0 0 0\n", "no column i(vsupply)"),
 ])
 def test_empty_or_short_wave_file_fails(tmp_path, capsys, text, message):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.log").write_text(setup_line() + "\n")
+    folder = log_folder(tmp_path / "run", setup_line())
     (folder / "converter_wave.txt").write_text(text)
     assert message in failure(environ(folder), capsys)
 
 
 def test_garbled_wave_case_fails(tmp_path, capsys):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.log").write_text(setup_line() + "\n")
+    folder = log_folder(tmp_path / "run", setup_line())
     (folder / "converter_wave.txt").write_text((CASES / "garbled_wave.txt").read_text())
     assert "line 13 has 4 fields for 8 columns" in failure(environ(folder), capsys)
 
 
 def test_missing_wave_file_fails(tmp_path, capsys):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.log").write_text(setup_line() + "\n")
+    folder = log_folder(tmp_path / "run", setup_line())
     assert "no wave file" in failure(environ(folder), capsys)
 
 

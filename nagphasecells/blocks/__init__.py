@@ -4,9 +4,9 @@
 # ----------------------------------------------------------------------
 
 from ..sizes import SizeError
-from . import converter, cross_quad_pair, resistor_pair, weight_dac
+from . import converter, cross_quad_pair, phase_interpolator, resistor_pair, weight_dac
 
-BLOCKS = [weight_dac, cross_quad_pair, resistor_pair, converter]
+BLOCKS = [weight_dac, cross_quad_pair, resistor_pair, converter, phase_interpolator]
 
 
 def cells(sizes=None):

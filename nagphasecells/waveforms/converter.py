@@ -66,7 +66,12 @@ class Setup:
 
 
 def read_converter_setup(path):
-    values = read_setup(path, SETUP_TAG, integers=("warm_periods", "hold_periods", "settle_periods"),
+    return read_bench_setup(path, SETUP_TAG)
+
+
+def read_bench_setup(path, tag):
+    """The setup line of a code-sweep bench, with room in each hold for the measured and guard periods."""
+    values = read_setup(path, tag, integers=("warm_periods", "hold_periods", "settle_periods"),
                         numbers=("period_s", "start_s", "slowest_tau_periods"))
     setup = Setup(**values)
     if setup.period_s <= 0:

@@ -23,6 +23,7 @@ The cells built so far are listed in the following table.
 | cross_quad_nmos, cross_quad_pmos | SG13G2 | the same pairs at the SG13G2 core pair's size | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst, section 4) |
 | resistor_pair | SKY130, SG13G2 | two 2 kOhm (SKY130) or 1.56 kOhm (SG13G2) poly resistors of two segments each, interdigitated with dummies, series straps by the router, in a substrate ring | DRC, LVS and extraction pass in sign-off, and the own value and match check passes (doc/resistor_pair.rst) |
 | converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners, and misses the spread row at ss_hot (6.98 ps) and nfast_pslow_hot (5.96 ps) against 5.9 ps and the step row at ss_hot (3.19 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 45.2 to 56.0 % against 47 to 53 % (doc/converter.rst, doc/studies/converter.rst) |
+| phase_interpolator | SKY130 | the block: two CML input buffers, two NMOS cross-quad pairs on a resistor pair with MIM integrating capacitors, the weight DAC with a switch pair per group and code inverters, a bias mirror, the converter, into a fan-out of four | schematic only; in sign-off its code-sweep testbench meets phase_inl and phase_dnl at the six locked corners (doc/phase_interpolator.rst, doc/studies/core.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
 codes the noise and mismatch rules of the group's lecture notes and reads
@@ -51,6 +52,11 @@ cell and ring, when a ring is missing, open, does not enclose its devices
 `python -m nagphasecells check-lu-b --kit sg13g2` and `check-wide-metal`
 measure the SG13G2 latch-up tie reach (LU.b) and the space beside wide
 metal on every built cell, and exit non-zero when a rule fails.
+`python -m nagphasecells post-sweep` is the code-sweep bench's post
+script. It prints INL and DNL of every code at out (with `--core`, at the
+core's own crossing too) and fails a code whose phase has not settled,
+misses an edge or whose output does not reach both rails
+(doc/phase_interpolator.rst, section 2).
 `python -m nagphasecells post-converter` is the converter bench's post
 script, which `signoff` runs in each run folder. It fails a code whose
 delay or duty has not settled, an output that does not reach both rails
@@ -87,13 +93,12 @@ substitute package is used.
 
 ## 4 Verification time
 
-CI must end within 60 minutes. The measured times of `.ci/run` on a clean
-clone with an empty HOME are given in the following table, in seconds,
-with four cells laid out on each kit (weight DAC, two cross-quad pairs and
-the resistor pair) and the SKY130 converter on its schematic. Both columns
-are runs of the revision before this table was written, whose layouts,
-netlists, benches and post scripts equal this one's; the 2-core column is
-pinned to two cores with `taskset -c 0,1` and runs `signoff run -j 2`.
+CI must end within 60 minutes. The following table gives the measured
+times of `.ci/run` on a clean clone with an empty HOME, in seconds, for
+the revision before the interpolator's code-sweep bench, with four cells
+laid out on each kit and the SKY130 converter on its schematic. The
+2-core column is pinned to two cores with `taskset -c 0,1` and runs
+`signoff run -j 2`.
 
 | Step | 8 cores | 2 cores |
 |---|---|---|
@@ -104,17 +109,26 @@ pinned to two cores with `taskset -c 0,1` and runs `signoff run -j 2`.
 | `signoff run signoff/interpolator_sg13g2.toml` | 22 | 58 |
 | Total | 238 | 537 |
 
-The converter bench takes most of the SKY130 sign-off time: a transient of
-536 periods at a 5 ps step for each of the six corners, about 3.5 minutes
-each on one core. The tail bench at six corners with 40 samples each and
-the three planted faults take most of the rest. Of pytest, about 13 s is
+The code-sweep bench of the interpolator adds most of the time. It is a
+transient of 664 periods at a 5 ps step, about 5 to 6.5 minutes a corner
+on one core, run at the six corners and again at the six corners for
+each of the two half-width unit faults. The sign-off command runs the
+corners of one fault one after another, so the faults take about 36
+minutes however many cores there are. `signoff run
+signoff/interpolator_sky130.toml -j 8` on the work tree of this revision
+took 2781 s, 640 s of it in the specification rows and 2139 s in the
+faults, while a few study runs shared the machine.
+
+The converter bench takes about 3.5 minutes a corner on one core, and the
+tail bench at six corners with 40 samples each and the three layout
+faults take most of the rest of the SKY130 time. Of pytest, about 13 s is
 one test that runs a study deck three times to show that a seed repeats
 its draws, and a few seconds go to `signoff extract` of the two resistor
 pairs and one ngspice run of an RC low-pass. The sizing studies (`make
-study`), the converter study (`studies/converter`) and the crossing runs
-(`make crossings KIT=sky130`, about 4 minutes on 8 cores) are not part of
-CI; from an empty `build/study` folder the sizing studies took 160 s on 8
-cores.
+study`), the converter study (`studies/converter`), the core study
+(`studies/core`) and the crossing runs (`make crossings KIT=sky130`,
+about 4 minutes on 8 cores) are not part of CI; from an empty
+`build/study` folder the sizing studies took 160 s on 8 cores.
 
 ## 5 Repository
 
@@ -126,7 +140,7 @@ cores.
 | sizes/ | size tables read by both schematic and layout |
 | templates/ | netlist templates, one folder per kit |
 | benches/ | ngspice testbenches, one folder per kit |
-| studies/ | ngspice decks of the sizing studies, their runner and the committed results; the converter structure study (studies/converter) |
+| studies/ | ngspice decks of the sizing studies, their runner and the committed results; the converter structure study (studies/converter); the core study (studies/core) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the patches of the planted faults; tests/fixtures is for files from elsewhere, and holds none yet, so it is not in the repository |
