@@ -116,8 +116,12 @@ the ratios.
 waveform (finding W1). Two ideal currents switched by the quadrature
 clocks at 400 MHz, weighted 16 - k and k units of 10 uA, flow into the
 resistor pair cell of this kit (2 kOhm a side, moving with the corner's
-resistor section) and 2.06 pF per node, the size table's core values,
-which a test holds. The converter, the core load with the bias current
+resistor section) and 2.06 pF per node, the size table's
+``integrating_cap_pf``, which a test holds. That is the converter study's
+core. The core study later chose MIM plates of 2.35 pF at tt, whose
+slower crossing the converter bench does not show yet, and the block's
+own sweep judges the converter on the chosen core
+(``nagphasecells:miss:converter_bench_core_cap``). The converter, the core load with the bias current
 and the fan-out-of-four load each have their own supply. The run starts
 from an operating point with the clocks at their mean, so the coupling
 capacitors are precharged, and holds code 0 for 56 periods and every other

@@ -155,8 +155,9 @@ does not reach both rails.
 
 The converter's offset loop and coupling take a phase step of the core
 as a short duty error, and settle from it over about 20 periods, so a
-hold of 32 periods left code 8 at ss_hot 0.70 ps from its final phase by
-the extrapolation, and the hold is 40 periods (the core study, section 3).
+hold of 32 periods left code 8 at ss_hot, in a first sweep with plates of
+32.1 um, 0.70 ps from its final phase by the extrapolation, and the hold
+is 40 periods (the core study, section 3).
 The tests of the post script check INL and DNL against crossing times
 worked by hand, and against a steering-free model of two ideal currents
 into a single-pole load, which gives 0.357 LSB INL and 0.123 LSB DNL at

@@ -48,14 +48,18 @@ limits and adds the ss crossing with low passives as corner
 netlists of the block, its pair and, where a variant changes it, the
 converter, from the project's templates and the size table with the
 variant's overrides. A test holds the committed files to what the script
-writes. The runs were
+writes. The runs were::
 
     signoff sim studies/core/VARIANT.toml sweep --schematic --corner CORNER --out RUNS/VARIANT/CORNER
 
 with signoff 1.6c on the work tree of this revision, one run a corner, and
 ``python studies/core/collect.py RUNS`` wrote the tables of
 ``studies/core/results_sky130.md`` from their post logs. The run folders
-are not kept. The variants are listed in the following table. Each
+are not kept. The bench and every variant netlist that the runs read equal
+the committed ones, except for the netlists' comment lines, which
+variants.py wrote again after the size table took the chosen core. The
+headroom bench of section 6 joined the configurations while the sweeps
+ran. The variants are listed in the following table. Each
 changes one lever of the base, which is the core before the choice, with
 no capacitors on the buffer outputs. The chosen core is the variant
 edge_50f, and the size table now holds it.
@@ -294,12 +298,13 @@ and the delay of code 0, is ``studies/core/results_sky130.md``.
 
 Every variant meets both limits at out at every corner that it ran. The
 levers act as the plan expects. A longer time constant flattens the bow,
-and cap_48 halves the core's INL at the ss crossing. A wider pair raises
+and cap_48 lowers the core's INL at the ss crossing from 0.457 to
+0.281 LSB. A wider pair raises
 the step at codes 1 and 2, to 0.43 LSB of core DNL with W = 8 um (finding
 R14), and a narrower one lowers it. Slower edges at the pair gates lower
 both, and edge_100f gives the flattest core. The keep-alive current acts
-as a gain trim, which moves INL negative and raises DNL(15) by up to
-0.16 LSB at out (keep_2u at nfast_pslow_hot).
+as a gain trim, which moves INL negative and raises DNL(15) at out from
+-0.095 to +0.232 LSB with 2 uA at nfast_pslow_hot.
 
 -----------------------
 5  Choice
@@ -393,8 +398,8 @@ The other levers were left out for the following reasons.
   column of the tt runs at codes 0 and 8). cap_48 would also double the
   MIM area to 2 x 2352 um2, where 2 x 1176 um2 fits over the weight DAC's
   2277 um2. The chosen plates are the least capacitance that gives the
-  plan's 1.4 periods at ff_cold. cap_32 gives 1.23 periods and the worst
-  figures of the study.
+  plan's 1.4 periods at ff_cold. cap_32 gives 1.23 periods and an INL of
+  0.471 LSB at out at ff_cold.
 * A keep-alive current moves INL negative, raises DNL(15) and draws
   current beside the units.
 * A narrower pair (pair_2) improves DNL a little, but its larger
@@ -410,7 +415,7 @@ The other levers were left out for the following reasons.
 The study bench ``studies/core/headroom.sp`` runs the block at a static
 code for 20 periods and prints, over the last period, the lowest drain
 voltage of each unit group and of each tail, and the time that the I
-pair's differential gate drive takes from -0.15 V to +0.15 V. It ran as
+pair's differential gate drive takes from -0.15 V to +0.15 V. It ran as::
 
     signoff sim studies/core/VARIANT.toml headroom --schematic --corner CORNER --at code=0,8,15
 
@@ -461,8 +466,9 @@ ss_hot is the tightest corner, as the sizing study found, but the margin
 is 45 mV in the block, where the sizing study's table gave 2 mV. That
 table puts the conducting pair's gate at the input common mode, while in
 the block the buffer holds it at vdd, 0.16 V higher. The gate capacitors
-cost 38 mV at ss_hot against the base (0.510 V), because the slower edge
-lets both pairs conduct less at the crossing and the tail dips further.
+cost 38 mV at ss_hot against the base (0.510 V), because with the slower
+edge the tail spends longer with both devices of a pair partly on, where
+it sits lowest.
 The unit's need at ss_cold_lowres is taken from ss_cold. pair_2 leaves
 0.404 V at ss_hot and fails. The edge at the pair gates of the chosen core
 is 85.5 to 104.5 ps at the seven corners at code 0, against 14 to 18 ps

@@ -60,7 +60,7 @@ def groups(sizes):
             length_nm(entries.get(key), f"{CELL}.{group}.{key}")
         found[group] = dict(entries)
 
-    # edge capacitors on the buffer outputs are a study lever and may be absent
+    # edge capacitors and keep-alive devices may be left out
     buffer = found["buffer"]
     buffer["load_cap_w_um"] = optional_length(buffer, "load_cap_w_um", f"{CELL}.buffer.load_cap_w_um")
     if buffer["load_cap_w_um"]:

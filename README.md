@@ -93,42 +93,45 @@ substitute package is used.
 
 ## 4 Verification time
 
-CI must end within 60 minutes. The following table gives the measured
-times of `.ci/run` on a clean clone with an empty HOME, in seconds, for
-the revision before the interpolator's code-sweep bench, with four cells
-laid out on each kit and the SKY130 converter on its schematic. The
-2-core column is pinned to two cores with `taskset -c 0,1` and runs
-`signoff run -j 2`.
+CI must end within 60 minutes. The measured times of `.ci/run` on a clean
+clone with an empty HOME are given in the following table, in seconds.
+The 8-core column is a run of the revision before this table was written,
+whose netlists, benches, post scripts and faults equal this one's. The
+2-core column was not run for this revision. Its figures are estimates
+from the per-run times below, and the 2-core figure stays a goal, not a
+bar.
 
-| Step | 8 cores | 2 cores |
+| Step | 8 cores | 2 cores (estimate, not run) |
 |---|---|---|
-| Install (venv and pip) | 18 | 15 |
-| Build | 0 | 1 |
-| pytest | 29 | 27 |
-| `signoff run signoff/interpolator_sky130.toml` | 168 | 435 |
-| `signoff run signoff/interpolator_sg13g2.toml` | 22 | 58 |
-| Total | 238 | 537 |
+| Install (venv and pip) | 14 | 15 |
+| Build | 1 | 1 |
+| pytest | 35 | 35 |
+| `signoff run signoff/interpolator_sky130.toml` | 2585 | about 3800 |
+| `signoff run signoff/interpolator_sg13g2.toml` | 20 | 60 |
+| Total | 2656 | about 3900 |
 
-The code-sweep bench of the interpolator adds most of the time. It is a
-transient of 664 periods at a 5 ps step, about 5 to 6.5 minutes a corner
-on one core, run at the six corners and again at the six corners for
-each of the two half-width unit faults. The sign-off command runs the
-corners of one fault one after another, so the faults take about 36
-minutes however many cores there are. `signoff run
-signoff/interpolator_sky130.toml -j 8` on the work tree of this revision
-took 2781 s, 640 s of it in the specification rows and 2139 s in the
-faults, while a few study runs shared the machine.
+The SKY130 sign-off took 472 s in its specification rows and 2112 s in its
+faults. The code-sweep bench of the interpolator is a transient of 664
+periods at a 5 ps step, which took 365 to 374 s a corner in that run with
+eight runs sharing the machine. The sign-off command runs the corners of
+one fault one after another, so the two half-width unit faults, each of
+which simulates the sweep at the six corners, take about 35 minutes
+however many cores there are, and they set the CI time. The converter
+bench takes about 3.5 minutes a corner on one core, and the tail bench at
+six corners with 40 samples each and the three layout faults take most of
+the rest of the specification rows. On 2 cores the specification rows
+would need about 56 CPU minutes, about 28 minutes, ahead of the same
+35 minutes of faults, which is past 60 minutes. The core study measured
+the time step as the first lever (doc/studies/core.rst, section 3).
 
-The converter bench takes about 3.5 minutes a corner on one core, and the
-tail bench at six corners with 40 samples each and the three layout
-faults take most of the rest of the SKY130 time. Of pytest, about 13 s is
-one test that runs a study deck three times to show that a seed repeats
-its draws, and a few seconds go to `signoff extract` of the two resistor
-pairs and one ngspice run of an RC low-pass. The sizing studies (`make
-study`), the converter study (`studies/converter`), the core study
-(`studies/core`) and the crossing runs (`make crossings KIT=sky130`,
-about 4 minutes on 8 cores) are not part of CI; from an empty
-`build/study` folder the sizing studies took 160 s on 8 cores.
+Of pytest, about 13 s is one test that runs a study deck three times to
+show that a seed repeats its draws, and a few seconds go to `signoff
+extract` of the two resistor pairs and one ngspice run of an RC low-pass.
+The sizing studies (`make study`), the converter study
+(`studies/converter`), the core study (`studies/core`) and the crossing
+runs (`make crossings KIT=sky130`, about 4 minutes on 8 cores) are not
+part of CI; from an empty `build/study` folder the sizing studies took
+160 s on 8 cores.
 
 ## 5 Repository
 
