@@ -65,7 +65,10 @@ In the Status column, the two interpolator block rows are
      - Converter operating point at all six corners and the duty bench at
        ``nfast_pslow_hot`` and ``nslow_pfast_cold``, on the schematic before
        layout. The ``duty_cycle`` row after extraction.
-     - Not built yet (converter, duty bench). Pending in
+     - Partly met. The SKY130 converter is AC-coupled and squares both
+       output phases through two identical paths, and its bench runs at
+       the six corners in CI (the converter datasheet). The duty bench is
+       not built yet, and SG13G2 has no converter yet. Pending in
        ``nagphasecells:block:interpolator_sky130`` and
        ``nagphasecells:block:interpolator_sg13g2``.
    * - R2
@@ -610,11 +613,11 @@ of the specification.
        line (the architecture, sections 3.8 and 4.1).
      - The measured time of each bench per corner and sample on both
        kits in the README's table, with the mismatch rows in CI.
-     - Not built yet. The README's table gives the time of each CI step
-       on 8 and 2 cores, with the SKY130 converter bench at about
-       3.5 minutes a corner on one core. Neither configuration holds the
-       sweep or duty bench or the mismatch rows yet (the two interpolator
-       block rows).
+     - Not built yet. The SKY130 configuration holds the sweep bench at
+       the six corners, 365 to 374 s a corner in CI, and the README's
+       table gives the time of each CI step on 8 cores, with the 2-core
+       times as an estimate. Neither configuration holds the duty bench
+       or the mismatch rows yet (the two interpolator block rows).
    * - W3
      - A crossing run over codes 0, 1, 8, 15 and 16 forms only DNL(0) and
        DNL(15). With a time constant of 0.5 periods DNL(2) is 0.54 LSB and
