@@ -23,9 +23,6 @@ CELL   = phase_interpolator.CELL
 PAIR   = "cross_quad_nmos"
 PORTS  = "vdd vss ip in qp qn code_3 code_2 code_1 code_0 ibias out".split()
 
-# SKY130 design rules, Periphery Rules, difftap.2: minimum channel width
-# of a MOSFET. The kit file holds no such figure.
-MIN_CHANNEL_W_UM = 0.42
 
 # Schedule of the sweep bench
 BENCH_START_NS  = 0.6875
@@ -139,7 +136,7 @@ def test_mos_sizes_on_the_grid_and_at_least_the_minimum_width(netlist, sky130):
     for words in mos:
         width, length = nm(parameters(words)["w"]), nm(parameters(words)["l"])
         assert sky130.on_grid(width) and sky130.on_grid(length), words
-        assert width >= nm(MIN_CHANNEL_W_UM), words
+        assert width >= nm(sky130.rule_um("transistor_width")), words
 
 
 @pytest.mark.parametrize("path, value", [
