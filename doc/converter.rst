@@ -37,6 +37,28 @@ edge of two identical paths. The latch resets through two gates and sets
 through one, so the set pulse passes a transmission gate that stands in
 for the second gate. Two inverters buffer the latch output.
 
+The offset loop leaves the offsets of its own pair, of what lies behind
+the gain chain and a part of the chain's, and over mismatch the duty
+spread too far for the block's rows (findings AA1 and BB2 of the design
+review). A duty loop outside it therefore senses out itself. A 100 kOhm
+resistor and a 9 um2 gate filter out, another resistor pulls the filtered
+node halfway to vdd, and four 100 kOhm resistors make three quarters of
+the supply as its reference, so both inputs of the loop's pair sit at
+0.75 vdd and differ by vdd (D - 0.5) / 2 for a duty D. The pair drives
+300 kOhm loads with a MIM capacitor between them, which makes the loop's
+dominant pole, and a 20 kOhm resistor in series with the capacitor puts a
+zero near the loop's crossover. The pair's outputs drive a trim pair. The trim pair draws a
+tail of about 0.57 uA from the offset loop's filter nodes, so it shifts
+the mean that the offset loop holds, and the offset loop carries the
+correction to the first stage; a trim on the first stage's loads would be
+fought by the offset loop instead. The trim's tail clamps the
+correction. The latch's set and reset pulses keep a node charged; when
+they stop, as at the operating point and whenever the clocks stop, the
+node decays and two switches tie the pair's outputs and its inputs
+together, so that the loop starts from no correction rather than from its
+clamp (finding BB1). The loop was chosen by the converter study, section
+9.
+
 The schematic comes from ``templates/sky130/converter.spice.j2`` with the
 sizes of ``sizes/sky130.toml``. The cell has no layout yet, so it is held
 on its schematic, and its layout items are not built.
@@ -77,9 +99,25 @@ the 2/0.5 um diode on ``ibias``, and every length not given is 0.15 um.
      - NMOS pair 4/0.15, tail 8.5/0.5, ``res_high_po_0p69`` loads of L = 7.8
      - 85 uA tail, 4.21 kOhm loads
    * - Offset loop
-     - ``res_high_po_0p35`` of L = 320 into NMOS gates 5/5, NMOS pair 2/1,
-       tail 4/0.5
-     - 300 kOhm and about 0.2 pF (60 ns), 40 uA
+     - ``res_high_po_0p35`` of L = 320 into NMOS gates 3.5/3.5, NMOS pair
+       2/1, tail 4/0.5
+     - 300 kOhm and about 0.1 pF (30 ns), 40 uA
+   * - Duty loop sense
+     - ``res_high_po_0p35`` of L = 106 from out and to vdd, into NMOS gates
+       3/3; four of L = 106 from vdd to vss for the reference
+     - 100 kOhm each, about 4 ns, 0.75 vdd
+   * - Duty loop pair
+     - NMOS pair 4/1, tail 0.42/1, ``res_high_po_0p35`` loads of L = 320,
+       ``cap_mim_m3_1`` 20 x 20 in series with ``res_high_po_0p35`` of
+       L = 21 between the outputs
+     - about 3.0 uA at tt, 300 kOhm, 0.8 pF with 20 kOhm
+   * - Trim pair
+     - NMOS pair 1/0.5 on the offset loop's filter nodes, tail 0.42/6
+     - about 0.57 uA at tt
+   * - Hold
+     - PMOS 0.84 from each pulse, NMOS sink 0.42/8, inverter, two
+       transmission gates 1/0.15
+     -
    * - Coupling
      - ``cap_mim_m3_1`` 10 x 10, ``res_high_po_0p35`` of L = 160 to the bias
      - 200 fF, 150 kOhm, 30.0 ns (12.0 periods)
@@ -124,10 +162,16 @@ own sweep judges the converter on the chosen core
 (``nagphasecells:miss:converter_bench_core_cap``). The converter, the core load with the bias current
 and the fan-out-of-four load each have their own supply. The run starts
 from an operating point with the clocks at their mean, so the coupling
-capacitors are precharged, and holds code 0 for 56 periods and every other
-code for 32, in order. Codes change an eighth of a period after an I edge,
+capacitors are precharged, and holds code 0 for 240 periods and every other
+code for 48, in order. Before the duty loop the holds were 56 and 32
+periods. A sample whose offset needs a large correction creeps into its
+last 0.3 % of duty with a time constant of 100 to 150 ns, which the longer
+warm-up and holds leave room for (the converter study, section 9.8). Codes change an eighth of a period after an I edge,
 where the waves of adjacent codes nearly meet. The transient step is held
 to 5 ps, because the figures are differences of a few ps between edges.
+The bench parameter ``offset``, zero unless a study sets it with ``--at``,
+is a voltage source in series with the converter's plus input, outside the
+cell.
 Scratch runs with the default step control, which are not kept, moved the
 spread by up to 3 ps.
 
@@ -151,13 +195,19 @@ apart, and the extrapolation catches a slow drift. The slowest time
 constant is the coupling's at its slowest corner, about 18 periods at
 ss_hot (the design review, section 8), and a test holds the stated 25
 periods above twice the coupling's typical value. The offset loop's filter
-is about 25 periods open, and its gain of about 1.7 (the converter study,
-section 5) closes it to about 9, so the coupling stays the slowest. The
-supply current is the mean over the last four measured periods. Out must
+is about 12 periods open (30 ns), and its gain of about 1.7 closes it to
+about 4.5. The duty loop's decay between bands of 1 % and 0.1 % around its
+final duty reads 4.8 to 14.3 periods in the start-up decks (the converter
+study, section 9.7), so the coupling stays the slowest and the stated 25
+periods stand. A post-script test holds a code whose delay still decays
+with the stated time constant to the 0.5 ps limit, passing at 0.45 ps and
+failing at 0.55 ps still to come. The supply current is the mean over the last four measured periods. Out must
 come within 10 % of both rails in every measured cycle, and v(vdd) in the
 wave table must stay within 1 mV of the corner's supply ``SIGNOFF_VDD``
 over the whole run, so a run at another supply or with a weak output
-fails. The script prints duty_pct and delay_ps for every code,
+fails. The script prints duty_pct, delay_ps and out_mean_pct (the mean of
+out over the measured cycle against the supply, what a loop that compares
+the mean of out with half the supply reads as the duty) for every code,
 delay_spread_ps (largest minus smallest delay), delay_step_ps (largest
 difference between adjacent codes, code 15 to code 0 included),
 set_reset_ps (set path less reset path, per code) and idd_ua (largest over

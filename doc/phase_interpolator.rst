@@ -131,7 +131,7 @@ leading Q by a quarter period. The block, the fan-out-of-four load, the
 bias reference and the code drivers each have their own supply. The run
 starts from an operating point with the clocks at their mean, so that
 both tails split evenly and the converter's coupling capacitors are
-precharged, holds code 0 for 64 periods and every other code for 40, in
+precharged, holds code 0 for 104 periods and every other code for 40, in
 order, and changes the code an eighth of a period after an I edge. The
 transient step is held to 5 ps, as in the converter bench.
 
@@ -157,7 +157,11 @@ The converter's offset loop and coupling take a phase step of the core
 as a short duty error, and settle from it over about 20 periods, so a
 hold of 32 periods left code 8 at ss_hot, in a first sweep with plates of
 32.1 um, 0.70 ps from its final phase by the extrapolation, and the hold
-is 40 periods (the core study, section 3).
+is 40 periods (the core study, section 3). The converter's duty loop
+starts from no correction and creeps into the correction that a corner
+needs, which left code 1 at ff_cold 0.115 ps short of settled over four
+periods with a warm-up of 24 periods, so the warm-up is 64 periods (the
+converter study, section 9.8).
 The tests of the post script check INL and DNL against crossing times
 worked by hand, and against a steering-free model of two ideal currents
 into a single-pole load, which gives 0.357 LSB INL and 0.123 LSB DNL at

@@ -81,6 +81,7 @@ def main(argv=None):
     density_command.add_argument("--kit", required=True)
     density_command.add_argument("--build", default=None, help="build folder with gds/ and straps/ (default build/KIT)")
     commands.add_parser("post-converter", help="converter figures from the run folder in SIGNOFF_DIR")
+    commands.add_parser("post-startup", help="converter start-up figures from the run folder in SIGNOFF_DIR")
     sweep_command = commands.add_parser("post-sweep",
                                         help="interpolator INL and DNL from the run folder in SIGNOFF_DIR")
     sweep_command.add_argument("--core", action="store_true", help="measure the core's differential wave as well")
@@ -104,6 +105,9 @@ def main(argv=None):
     if arguments.command == "post-converter":
         from .waveforms import converter
         return converter.command()
+    if arguments.command == "post-startup":
+        from .waveforms import startup
+        return startup.command()
     if arguments.command == "post-sweep":
         from .waveforms import sweep
         return sweep.command(core=arguments.core)

@@ -167,8 +167,10 @@ def test_offset_loop_feeds_back_with_the_right_sense(netlist, sky130_sizes):
 
 
 def test_offset_loop_is_left_out_without_its_table(sky130, sky130_sizes):
+    # the duty loop needs the offset loop, so both go
     sizes = copy.deepcopy(sky130_sizes)
     del sizes["converter"]["offset"]
+    del sizes["converter"]["duty_loop"]
     assert "filter_p" not in converter.schematic(sky130, sizes)
 
 
@@ -191,4 +193,81 @@ def test_offset_table_that_is_no_table_fails(sky130, sky130_sizes):
     sizes = copy.deepcopy(sky130_sizes)
     sizes["converter"]["offset"] = 3
     with pytest.raises(SizeError, match="must be a table"):
+        converter.schematic(sky130, sizes)
+
+
+# ----------------------------------------------------------------------
+# Duty loop
+# ----------------------------------------------------------------------
+def test_duty_loop_feeds_back_with_the_right_sense(netlist, sky130_sizes):
+    # More duty raises sense_p, so duty_p rises and the trim pair draws more
+    # from filter_n: the offset loop then pulls the first stage's negative
+    # output up and the duty down
+    lines = {line[0]: line for line in instances(netlist, "converter")}
+    assert lines["XRsense_p"][1:3] == ["out", "sense_p"]
+    assert lines["Xduty_in_p"][1:3] == ["duty_n", "sense_p"]
+    assert lines["Xduty_in_n"][1:3] == ["duty_p", "sense_n"]
+    assert lines["Xtrim_p"][1:3] == ["filter_n", "duty_p"]
+    assert lines["Xtrim_n"][1:3] == ["filter_p", "duty_n"]
+    assert lines["XCduty"][1:3] == ["duty_p", "duty_zero"]
+    assert lines["XRduty_zero"][1:3] == ["duty_zero", "duty_n"]
+
+
+def test_duty_loop_senses_out_not_the_latch(netlist):
+    # finding BB3: the latch's two outputs overlap, so neither is sensed
+    loop = [line for line in instances(netlist, "converter") if line[0].startswith(("Xduty", "XRsense", "Xsense"))]
+    assert loop and not any(node.startswith("latch_") for line in loop for node in line[1:5])
+
+
+def test_duty_loop_hold_ties_the_amplifier_outputs_and_inputs(netlist):
+    lines = {line[0]: line for line in instances(netlist, "converter")}
+    assert lines["Xhold_n"][1:4] == ["duty_p", "idle", "duty_n"]
+    assert lines["Xhold_p"][1:4] == ["duty_p", "active", "duty_n"]
+    assert lines["Xbalance_n"][1:4] == ["sense_p", "idle", "sense_n"]
+    assert lines["Xactive_set"][1:3] == ["active", "set_pulse"]
+    assert lines["Xactive_reset"][1:3] == ["active", "reset_n"]
+
+
+def test_duty_loop_is_left_out_without_its_table(sky130, sky130_sizes):
+    sizes = copy.deepcopy(sky130_sizes)
+    del sizes["converter"]["duty_loop"]
+    assert "duty_p" not in converter.schematic(sky130, sizes)
+
+
+def test_duty_loop_needs_the_offset_loop(sky130, sky130_sizes):
+    sizes = copy.deepcopy(sky130_sizes)
+    del sizes["converter"]["offset"]
+    with pytest.raises(SizeError, match="needs the offset loop"):
+        converter.schematic(sky130, sizes)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("sense", "latch", "sense must be one of half, copy"),
+    ("integrator", None, "integrator must be one of amplifier, pump"),
+    ("load_cap_w_um", 0, "positive length"),
+    ("trim_tail_l_um", None, "positive length"),
+    ("resistor_w_um", 1.0, "no resistor model"),
+], ids=["unknown sense", "missing integrator", "zero cap", "missing length", "resistor without model"])
+def test_garbled_duty_loop_table_fails(sky130, sky130_sizes, key, value, message):
+    sizes = copy.deepcopy(sky130_sizes)
+    if value is None:
+        del sizes["converter"]["duty_loop"][key]
+    else:
+        sizes["converter"]["duty_loop"][key] = value
+    with pytest.raises(SizeError, match=message):
+        converter.schematic(sky130, sizes)
+
+
+def test_copy_sense_needs_its_inverter_widths(sky130, sky130_sizes):
+    sizes = copy.deepcopy(sky130_sizes)
+    sizes["converter"]["duty_loop"]["sense"] = "copy"
+    sizes["converter"]["duty_loop"].pop("copy_n_um", None)
+    with pytest.raises(SizeError, match="copy_n_um"):
+        converter.schematic(sky130, sizes)
+
+
+def test_pump_needs_its_mirror_and_gate(sky130, sky130_sizes):
+    sizes = copy.deepcopy(sky130_sizes)
+    sizes["converter"]["duty_loop"]["integrator"] = "pump"
+    with pytest.raises(SizeError, match="mirror_w_um"):
         converter.schematic(sky130, sizes)

@@ -146,6 +146,24 @@ def outside_measured(left, setup=SETUP):
     return left < GUARD_PERIODS or left > GUARD_PERIODS + 2 * setup.settle_periods + 1
 
 
+def test_mean_of_out_equals_the_duty_for_straight_edges(good_wave):
+    # straight ramps centred on the crossings add as much area as they take
+    for figure in measure(good_wave, SETUP, VDD):
+        assert figure.out_mean_pct == pytest.approx(DUTIES[figure.code] * 100, abs=1e-3)
+
+
+@pytest.mark.parametrize("lift_v, moved_pct", [(0.018, 1.0), (-0.036, -2.0)])
+def test_mean_of_out_follows_a_level_that_the_crossings_barely_see(good_wave, lift_v, moved_pct):
+    # a lifted or lowered out moves its mean by lift / vdd, and its duty
+    # only by the ramp's share of the lift at each edge: 2 x 20 ps x
+    # lift / 1.8 V of the 1 ns period, 0.04 % for 18 mV
+    wave = dict(good_wave, **{"v(out)": good_wave["v(out)"] + lift_v})
+    edges_pct = 2 * RAMP_S * lift_v / VDD / SETUP.period_s * 100
+    for figure in measure(wave, SETUP, VDD):
+        assert figure.duty_pct == pytest.approx(DUTIES[figure.code] * 100 + edges_pct, abs=1e-3)
+        assert figure.out_mean_pct == pytest.approx(DUTIES[figure.code] * 100 + moved_pct, abs=1e-3)
+
+
 def test_figures_come_from_the_measured_periods_of_each_code():
     # The other measured periods of a code are 0.3 ps slower, the guard
     # periods and the periods before the measured ones are 5 ps slower
@@ -181,6 +199,7 @@ def test_figures_printed_by_the_command(good_folder, capsys):
     text = capsys.readouterr().out
     assert printed(text, "duty_pct") == pytest.approx([duty * 100 for duty in DUTIES], abs=1e-3)
     assert printed(text, "delay_ps") == pytest.approx([delay * 1e12 for delay in DELAYS_S], abs=0.01)
+    assert printed(text, "out_mean_pct") == pytest.approx([duty * 100 for duty in DUTIES], abs=1e-3)
     assert printed(text, "set_reset_ps") == pytest.approx(
         [(lead - reset) * 1e12 for lead, reset in zip(SET_LEAD, RESET_LEAD)], abs=0.01)
     assert "set_reset_ps = 0.000" in text.splitlines()
@@ -293,6 +312,34 @@ def test_extrapolated_settling_just_under_and_over(what, last_step_ps, settled):
     assert message.startswith(f"code 11: the {what} has not settled")
     assert f"moved {last_step_ps:+.3f} ps" in message
     assert f"extrapolated residual {4 * abs(last_step_ps):.3f} ps" in message
+
+
+def bench_setup_values():
+    line = next(line for line in (ROOT / "benches" / "sky130" / "converter.sp").read_text().splitlines()
+                if line.startswith('echo "converter_setup '))
+    return dict(field.split("=") for field in line.strip('echo "').split()[1:])
+
+
+@pytest.mark.parametrize("residual_ps, settled", [(0.45, True), (0.55, False), (-0.45, True), (-0.55, False)])
+def test_decay_at_the_benchs_stated_time_constant(residual_ps, settled):
+    # The converter bench states the duty loop's slowest time constant. A
+    # code whose delay still decays with that time constant, and is
+    # residual_ps from its end at the last measured period, must pass
+    # under 0.5 ps and fail past it.
+    values = bench_setup_values()
+    tau, spacing = float(values["slowest_tau_periods"]), int(values["settle_periods"])
+    setup = dataclasses.replace(SETUP, hold_periods=2 * spacing + 2 + GUARD_PERIODS + 2, settle_periods=spacing,
+                                slowest_tau_periods=tau)
+
+    def delay_s(code, left):
+        if code != 11:
+            return DELAYS_S[code]
+        return DELAYS_S[code] + residual_ps * 1e-12 * math.exp(-(GUARD_PERIODS - left) / tau)
+    wave = synthetic_wave(delay_s=delay_s, setup=setup)
+    if settled:
+        assert measure(wave, setup, VDD)[11].delay_s == pytest.approx(DELAYS_S[11] + residual_ps * 1e-12, abs=1e-15)
+        return
+    assert measure_error(wave, setup).startswith("code 11: the delay has not settled")
 
 
 def test_unsettled_code_fails_the_command(tmp_path, capsys):

@@ -26,7 +26,7 @@ PORTS  = "vdd vss ip in qp qn code_3 code_2 code_1 code_0 ibias out".split()
 
 # Schedule of the sweep bench
 BENCH_START_NS  = 0.6875
-BENCH_WARM      = 24
+BENCH_WARM      = 64
 BENCH_PERIOD_NS = 2.5
 
 DELETE = object()
@@ -337,11 +337,11 @@ def variant(variants, name):
 
 
 def test_held_deck_holds_every_code_100_periods(variants, tmp_path):
-    # 0.6875 ns + (24 + 16 x 100) x 2.5 ns = 4060.6875 ns
+    # 0.6875 ns + (64 + 16 x 100) x 2.5 ns = 4160.6875 ns
     deck = variants.held_deck(variant(variants, "coupling_2p_hold100"))
     lines = deck.splitlines()
     assert [line.split("=")[1].strip() for line in lines if line.startswith(".param hold ")] == ["100"]
-    assert [line.split()[1:] for line in lines if line.startswith(".tran ")] == [["5p", "4060.6875n"]]
+    assert [line.split()[1:] for line in lines if line.startswith(".tran ")] == [["5p", "4160.6875n"]]
     assert "each code held 100 periods" in lines[1]
 
     echoed = [line for line in lines if line.startswith('echo "sweep_setup ')]
@@ -352,7 +352,7 @@ def test_held_deck_holds_every_code_100_periods(variants, tmp_path):
     assert setup.warm_periods == BENCH_WARM
     assert setup.period_s == pytest.approx(BENCH_PERIOD_NS * 1e-9, rel=1e-12, abs=0)
     assert setup.start_s == pytest.approx(BENCH_START_NS * 1e-9, rel=1e-12, abs=0)
-    assert setup.code_end(15) == pytest.approx(4060.6875e-9, abs=1e-15)
+    assert setup.code_end(15) == pytest.approx(4160.6875e-9, abs=1e-15)
 
 
 def test_held_deck_of_a_changed_bench_fails(variants, tmp_path, monkeypatch):

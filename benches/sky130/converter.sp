@@ -12,12 +12,15 @@
 .param period  = 2.5n
 .param edge    = 20p
 .param start   = 1n
-.param warm    = 24
-.param hold    = 32
+.param warm    = 192
+.param hold    = 48
 .param settle  = 4
 .param unit    = 10u
 .param input_duty = 0.5
 .param core_cap = 2.06p
+* a bench-only offset in series with the converter's plus input, which
+* the duty loop study sets with --at offset=...
+.param offset = 0
 .param code_time  = {hold * period}
 
 * The I clock is a quarter period into its high phase at the start, where
@@ -53,7 +56,8 @@ ccore_p core_p 0 {core_cap}
 ccore_n core_n 0 {core_cap}
 
 * converter and its fan-out of four
-xdut vdd vss core_p core_n ibias out converter
+voffset core_p dut_p {offset}
+xdut vdd vss dut_p core_n ibias out converter
 xfanout_0 out vss vss vddl vddl fanout_0 sky130_fd_sc_hd__inv_4
 xfanout_1 out vss vss vddl vddl fanout_1 sky130_fd_sc_hd__inv_4
 xfanout_2 out vss vss vddl vddl fanout_2 sky130_fd_sc_hd__inv_4
@@ -61,12 +65,12 @@ xfanout_3 out vss vss vddl vddl fanout_3 sky130_fd_sc_hd__inv_4
 
 * The step is held to 5 ps, because the figures are differences of a few
 * ps between edges, which the default step control leaves coarser.
-.tran 5p 1340.6875n
+.tran 5p 2400.6875n
 
 .control
 set num_threads=1
 run
-echo "converter_setup period_s=2.5e-09 start_s=6.875e-10 warm_periods=24 hold_periods=32 settle_periods=4 slowest_tau_periods=25"
+echo "converter_setup period_s=2.5e-09 start_s=6.875e-10 warm_periods=192 hold_periods=48 settle_periods=4 slowest_tau_periods=25"
 set wr_singlescale
 set wr_vecnames
 let diff = v(core_p) - v(core_n)

@@ -12,7 +12,7 @@
 .param code_edge  = 50p
 .param swing      = 0.4
 .param start      = 1n
-.param warm       = 24
+.param warm       = 64
 .param hold       = 40
 .param code_time  = {hold * period}
 
@@ -56,12 +56,12 @@ xfanout_3 out vss vss vddl vddl fanout_3 sky130_fd_sc_hd__inv_4
 
 * The step is held to 5 ps, because the figures are differences of a few
 * ps between edges, which the default step control leaves coarser.
-.tran 5p 1660.6875n
+.tran 5p 1760.6875n
 
 .control
 set num_threads=1
 run
-echo "sweep_setup period_s=2.5e-09 start_s=6.875e-10 warm_periods=24 hold_periods=40 settle_periods=4 slowest_tau_periods=25"
+echo "sweep_setup period_s=2.5e-09 start_s=6.875e-10 warm_periods=64 hold_periods=40 settle_periods=4 slowest_tau_periods=25"
 set wr_singlescale
 set wr_vecnames
 let clock = v(ip) - v(in)

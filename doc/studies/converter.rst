@@ -43,6 +43,12 @@ duty error straight to the output duty, which the design review found
 over an input duty error, only in part over mismatch, and costs about
 1.3 ps of spread at ss_hot.
 
+The offset loop alone left the duty spread over mismatch, so a duty loop
+outside it, which senses out, was added afterwards (section 9). The
+figures of sections 3 to 8 come from the converter before it, and
+``studies/converter/benches.py`` writes that converter's lever variants
+without either loop.
+
 -----------
 2  Method
 -----------
@@ -396,8 +402,346 @@ kit. It misses the spread and step rows by far. Scratch runs, not kept,
 gave 16.2 ps at ss_cold with 103 uA gain stages. SG13G2's sizing, its
 offset loop and its rows are the SG13G2 converter issue's work.
 
+-------------
+9  Duty loop
+-------------
+
+9.1  Why a second loop
+~~~~~~~~~~~~~~~~~~~~~~
+
+The offset loop of section 5 has a gain of about 1.7, and over 20 mismatch
+samples at tt the converter's duty spanned 45.2 to 56.0 % (sigma 2.64 %),
+and 42.6 to 55.7 % (sigma 3.48 %) in the design review's draw (findings
+AA1 and BB2). Its own pair, the second gain pair, the coupling, the
+mirror-loaded stages, the latch and the buffer all lie outside it. A duty
+loop outside the offset loop therefore senses out itself. The offset loop
+stays as the inner loop, because it is DC-coupled and fixes the operating
+point (BB1), and out is the sense point, never the latch's two outputs,
+whose means differ by the latch's overlap (BB3).
+
+9.2  Structure
+~~~~~~~~~~~~~~
+
+Every candidate senses out, integrates, and drives a trim pair whose tail
+of about 0.57 uA (tt) draws from the offset loop's two filter nodes. A current
+there shifts the mean that the offset loop holds, so the offset loop
+itself carries the correction to the first stage, and the duty loop's
+plant is the offset loop's closed loop, one pole at about 30 ns / (1 +
+1.7), about 11 ns, once the filter was shortened from 60 to 30 ns for
+this. The trim's tail clamps the correction: fully steered at tt it moves
+the duty by about 13 %, which is 12.7 mV at the converter's
+input by the hand figure of 2 / (s T) below, under half of the smallest
+half swing of the core's wave (25.6 mV at code 8). The latch's set and
+reset pulses keep a node charged; while they rest, as at the operating
+point and whenever the clocks stop, the node decays and transmission
+gates hold the loop at no correction, so the loop does not start from its
+clamp (BB1).
+
+The candidates differ in the sense point and the integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Candidate
+     - Sense and integrator
+   * - half_amp (chosen)
+     - out through 100 kOhm into a 9 um2 gate, pulled halfway to vdd,
+       against three quarters of vdd from four 100 kOhm resistors; a 4/1 um
+       pair of about 3 uA into 300 kOhm loads with 0.8 pF of MIM and
+       20 kOhm in series between them, the dominant pole and a zero
+   * - copy_amp
+     - the same, against an inverted copy of out (0.42/0.84 um) filtered
+       the same way; twice the sense gain, so twice the MIM area for the
+       same crossover
+   * - half_pump
+     - a 0.42/0.15 um pair switched by out against half the supply steers
+       about 10 uA through a 4/0.15 um PMOS mirror into a 36 um2 gate;
+       the trim pair compares that gate with the stage bias
+
+9.3  Design trail
+~~~~~~~~~~~~~~~~~
+
+The candidates above came out of a trail of scratch runs at tt, ss_cold
+and ff_cold on the converter bench, which are not kept. Each step is
+given with the figure that decided it.
+
+1. A trim pair on the first stage's loads (20 uA) is fought by the offset
+   loop: its correction reaches the duty at once and the offset loop then
+   takes 1.7 / 2.7 of it back over its own filter time, so the duty crept
+   with a time constant of about 90 ns (48.9 to 50.2 % between 150 and
+   400 ns at ff_cold), longer than the bench's holds. The trim was moved
+   to the filter nodes.
+2. SKY130's pfet_01v8 needs a source-gate voltage of 1.12 V at 5 uA with
+   L = 0.5 um at tt and 1.24 V at ss_cold, against 0.76 and 0.96 V with
+   L = 0.15 um (an ngspice operating point of diode-connected devices). A
+   mirror of long PMOS devices left the pair no headroom at ss_cold, and
+   that loop settled at 54.6 % there. Every PMOS of the loop is therefore
+   0.15 um long.
+3. A pump whose switched pair meets a mirror loses, at every edge, the
+   charge of its tail node, which swings between the levels of the two
+   branches. At 1 uA (1.25 fC a half period) a pump switched by out and
+   an inverted copy settled at 52.9 % at tt and 55.9 % at ss_cold, at
+   10 uA at 52.5, 54.1 and 51.9 % at tt, ss_cold and ff_cold. The pump
+   switched against half the supply is kept as the candidate half_pump.
+4. A mirror-loaded amplifier integrates on a gate, but in weak inversion
+   its output current saturates at about 2 % of duty error, so it slews
+   a large correction at its tail current; with source resistors to
+   linearise it, the mismatch of its 0.15 um PMOS mirror, multiplied by
+   the mirror's gm over the pair's reduced one, reached about five times
+   the mirror's own offset at the input. Of 20 samples at tt, the 16 that
+   had finished when the run was stopped reached 44.7 and 54.3 % in their
+   worst codes. Resistor loads, which match to a small part of a percent,
+   replaced the mirror.
+5. Without the hold, out sits at a rail at the operating point, the loop
+   starts from its clamp, and the duty fell to 40 to 46 % in the first
+   30 ns and took 150 to 250 ns to come back.
+6. With 300 kOhm loads and 0.4 pF between them the loop settled a code
+   step with an overshoot of about 0.02 % of duty that decayed in about
+   40 ns, which the interpolator's sweep, holding each code 40 periods,
+   failed to settle at five of the six corners, and with 600 kOhm and
+   0.2 pF it rang at every code step. With 0.8 pF alone the converter
+   bench settled, but a sample that needs a large correction crept into
+   its last 0.3 % with a time constant of 100 to 150 ns, and in the
+   sweep at ff_cold the step from code 0 to code 1, where the Q tail
+   starts from its floating level, rang by about 3 ps over 60 periods. A
+   20 kOhm resistor in series with the 0.8 pF puts a zero at about 16 ns,
+   near the crossover, and the sweep then settled at ff_cold, tt and
+   ss_cold. The converter bench warms up for 192 periods and holds each
+   code 48, and the sweep warms up for 64 (section 9.8).
+
+9.4  Candidates
+~~~~~~~~~~~~~~~
+
+The candidates were run with the study configuration
+``studies/duty_loop/sky130.toml``, whose files ``studies/duty_loop/variants.py``
+writes from the size table and the main bench, at tt, ss_cold and ff_cold
+nominal and over 20 fixed-seed samples at tt. The chosen loop ran with the
+sign-off configuration. Every command line is in
+``studies/duty_loop/results_sky130.md``. Duty is the range over the codes,
+sigma is that of the samples' mean duty, and the current is the
+converter's supply current at tt nominal.
+
+The candidates' duty in % is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Candidate
+     - ss_cold
+     - tt
+     - ff_cold
+     - tt, 20 samples
+   * - half_amp (chosen)
+     - 50.23 to 50.24
+     - 50.01 to 50.02, 650.7 uA
+     - 50.00 to 50.01
+     - 49.42 to 50.65, sigma 0.33, in 13 samples
+
+The chosen loop's figures come from the run ``dl_final`` with a warm-up
+of 96 periods. In it 6 of the 20 samples had not settled at code 0 (0.53
+to 0.86 ps still to come by the extrapolation), and one had not finished
+when these figures were taken, so the range and sigma are those of 13
+samples. The bench's warm-up is now 192 periods (section 9.8). Over
+the 13 samples the delay spread stays within 4.55 to 4.99 ps and the step
+within 1.97 to 4.26 ps, against a nominal 4.78 and 2.62 ps, where the
+converter with its offset loop alone spread up to 11.55 ps over 20
+samples (section 5). The candidates copy_amp and half_pump had not been
+run on their final sizes when this section was written.
+
+9.5  Offset runs and loop gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench parameter ``offset`` puts a voltage source in series with the
+converter's plus input, outside the cell. It was set to plus and minus
+5 mV at tt on the chain without either loop (``converter_no_loop``), with
+the offset loop alone (``converter_inner``) and with both loops, in the
+runs ``dl_offset_inner`` and ``dl_offset_loop``. The following table gives
+the mean duty over the 16 codes and the shift per mV over the 10 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Converter
+     - +5 mV (%)
+     - 0 mV (%)
+     - -5 mV (%)
+     - Shift (% per mV)
+   * - No loop
+     - 45.999
+     - 49.674
+     - 53.350
+     - 0.735
+   * - Offset loop
+     - 48.454
+     - 49.676
+     - 50.898
+     - 0.244
+   * - Both loops
+     - 49.872
+     - 50.015
+     - 50.156
+     - 0.0284
+
+By hand, an offset moves both crossings of the core's wave by Vos / s in
+opposite directions, so the duty moves by 2 / (s T), 1.030 % per mV with
+s = 77.7 mV/ns (the design review, section 6). The chain without a loop
+gives 0.735 % per mV, 29 % under it, the same gap as finding Z1's 0.73 %
+per mV, because the limited chain's crossing is not at the wave's
+straight part for every code.
+
+The offset loop's gain by hand is L = (gm_off / gm1) x 4 V_sw / (s T),
+the offset pair's share of the first stage's transconductance times the
+limited swing's mean per unit of input. The study's operating-point deck
+(``studies/duty_loop/op.sp``, run ``dl_startup``) gives gm_off = 138.3 uS
+and gm1 = 679.9 uS at tt, and the last stage's 99.5 uA into 4.22 kOhm
+gives V_sw = 0.420 V, so L = 0.2034 x 8.66 = 1.76. The runs give 0.735 /
+0.244 - 1 = 2.01, 14 % above.
+
+The duty loop's gain by hand is the pair's gain A = gm (R_L || r_o) =
+35.4 uS x 278 kOhm = 9.84, times the sense gain of vdd / 2 = 0.9 V per
+unit of duty, times the trim's 6.32 uS into the filter's 300.9 kOhm,
+times gm_off / gm1 / (1 + L) = 0.2034 / 2.76, times 2 / (s T) = 10.30 per
+volt, which is 12.8. The runs give 0.244 / 0.0284 - 1 = 7.6. The hand
+figure is 68 % above, outside the 30 % that the study aimed for, and it
+stands in ``signoff/pending`` as
+``nagphasecells:miss:duty_loop_gain_by_hand``. With the two figures that
+the runs measure in place of their hand values (0.735 % per mV for 2 / (s
+T) and 3.01 for 1 + L) the same chain gives 8.4, 10 % above the runs, so
+the gap lies in the hand slope and not in the loop.
+
+The residual of a sense against half the supply is the loop's own offset
+over vdd / 2 per unit of duty (finding BB4): 1 mV at the pair's inputs is
+0.11 % of duty. With a loop gain of 7.6 the converter keeps 1 / 8.6 of
+what the offset loop leaves, which the 20 samples of section 9.4 show.
+
+9.6  Sensed mean and duty
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop compares the mean of out with half the supply, so what it holds
+at 50 % is the mean, not the duty at vdd / 2 that the rows judge. The
+converter bench prints both for every code (out_mean_pct and duty_pct).
+The following table gives them for the chosen converter, from the run
+``dl_final``, as ranges over the 16 codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Mean of out (%)
+     - Duty (%)
+     - Duty less mean (%)
+   * - ss_cold
+     - 49.88 to 49.89
+     - 50.23 to 50.24
+     - 0.35
+   * - tt
+     - 49.92 to 49.93
+     - 50.01 to 50.02
+     - 0.09
+   * - ff_cold
+     - 49.95
+     - 50.00 to 50.01
+     - 0.05
+
+The mean reads up to 0.35 % under the duty, most at ss_cold, where out's
+edges into the fan-out of four are slowest and least alike, and the loop
+holds the mean within 0.12 % of 50 %. Both stay far inside the
+converter's 47 to 53 % and the block's 45 to 55 %. The latch's two outputs
+were not used (finding BB3), and a test holds them out of the loop.
+
+9.7  Start-up
+~~~~~~~~~~~~~
+
+The start-up decks run code 8, whose wave has the smallest swing, on the
+chosen converter. ``startup_low.sp`` and ``startup_high.sp`` start from
+the operating point with an initial condition that grounds the latch's q
+or qn output, so that the operating point holds out low or high. A node
+set on the latch was tried first and left it high either way. ``ramp.sp``
+starts from zero supply and raises every supply, the reference current and
+the core replica's currents together over 100 ns. The post script
+(``python -m nagphasecells post-startup``) prints after how many periods
+from the start of the clocks, or from the end of the ramp, every later
+cycle of out lasts one period and stays within 45 to 55 %, and the decay
+time constant between bands of 1 % and 0.1 % around the mean duty of the
+last four cycles. The following table gives both, from the run
+``dl_startup`` of ``studies/duty_loop/results_sky130.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Deck
+     - ss_cold
+     - tt
+     - ff_cold
+   * - Latch low
+     - 7.85 periods, tau 9.12
+     - 1.85 periods, tau 11.29
+     - 1.78 periods, tau 11.73
+   * - Latch high
+     - 1.91 periods, tau 8.25
+     - 1.85 periods, tau 6.95
+     - 1.79 periods, tau 8.25
+   * - Ramp
+     - 0.30 periods, tau 9.55
+     - 0.23 periods, tau 10.42
+     - 0.18 periods, tau 9.12
+
+Out toggles within 45 to 55 % from the second period in every case but
+the latch held low at ss_cold, which takes eight periods. Every case
+is inside the converter bench's warm-up of 192 periods and the sweep's of
+64. With 5 mV of offset at the input (``dl_startup_offset``) the latch-low
+deck settled within 1.9 periods and decayed with 7.8 to 13.9 periods.
+
+9.8  Settling and the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The duty loop's slowest decay in the start-up decks is 13.9 periods,
+under the coupling's 18, so the converter and sweep benches keep 25
+periods as their stated slowest time constant, and a post-script test
+(``test_decay_at_the_benchs_stated_time_constant``) shows that a code
+whose delay still decays at that time constant passes at 0.45 ps still to
+come and fails at 0.55 ps. The loop's response to code steps and to the
+start sets the holds. The converter bench warms up for 192 periods, where
+it had 24, and holds each code 48, where it held 32, so it runs 960
+periods in place of 536. With a warm-up of 96 periods, 6 of the 20
+samples at tt were still creeping at code 0, 0.53 to 0.86 ps from settled
+by the extrapolation (run ``dl_final``), and the warm-up was doubled. The interpolator's sweep warms up for 64 periods, where it
+had 24, and keeps its hold of 40, so it runs 704 periods in place of 664.
+One converter run of 864 periods took 253 to 274 s, and one sweep run 439
+to 460 s, with eight runs sharing the machine (``dl_final``, ``dl_sweepz``
+and ``dl_sweepz3``). The converter run took about 210 s before (the README's
+timing table of the previous revision), and the sweep 365 to 374 s.
+
+9.9  Sizing rule for SG13G2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The SG13G2 converter uses the same two loops. Its duty loop is sized in
+this order. (1) The trim's tail current sets the clamp: at tt it must
+move the duty by about twice the worst sample of the inner loop alone and
+stay, at the input, under half of the core's smallest half swing; the
+clamp at the input is the tail current times the filter resistor times
+the offset pair's gm over the first pair's gm, divided by one plus the
+offset loop's gain. (2) The sense network puts the pair's inputs where
+its tail and loads keep saturation at the lowest supply and coldest
+corner, three quarters of the supply on SKY130. (3) The pair's gain (gm
+times the load resistance) sets the loop's DC gain together with the
+sense gain (vdd / 2 per unit of duty), the trim's gm times the filter
+resistance, the offset pair's gm over the first pair's, 1 / (1 + L) of
+the offset loop and 2 / (s T); it should reach about 5, so that the inner
+loop's worst sample comes within 1 %. (4) The capacitor between the
+loads puts the crossover at about three times the offset loop's closed
+time constant and well above the sense filter's pole, and the bench's
+holds follow its measured step response. (5) Every PMOS that carries a
+bias is as short as the kit allows where its threshold would otherwise eat
+the headroom; SG13G2's sg13_lv_pmos is to be checked the same way.
+
 ------------------
-9  Not run
+10  Not run
 ------------------
 
 The study is on schematics with ideal core currents. No structure was

@@ -59,7 +59,11 @@ are not kept. The bench and every variant netlist that the runs read equal
 the committed ones, except for the netlists' comment lines, which
 variants.py wrote again after the size table took the chosen core. The
 headroom bench of section 6 joined the configurations while the sweeps
-ran. The variants are listed in the following table. Each
+ran. The runs were made before the converter took its duty loop (the
+converter study, section 9). The configurations read the converter from
+the build, and variants.py now writes the duty loop into the converters
+of the coupling variants, so a rerun of this study simulates another
+converter than the one these figures come from. The variants are listed in the following table. Each
 changes one lever of the base, which is the core before the choice, with
 no capacitors on the buffer outputs. The chosen core is the variant
 edge_50f, and the size table now holds it.

@@ -26,6 +26,15 @@ LENGTHS = {
 }
 OFFSET_LENGTHS = ["filter_resistor_w_um", "filter_resistor_l_um", "filter_cap_w_um", "filter_cap_l_um", "input_w_um",
                   "input_l_um", "tail_w_um"]
+DUTY_LENGTHS = ["input_w_um", "input_l_um", "tail_w_um", "tail_l_um", "trim_w_um", "trim_l_um", "trim_tail_w_um",
+                "trim_tail_l_um", "idle_sink_l_um", "hold_w_um"]
+AMPLIFIER_LENGTHS = ["resistor_w_um", "sense_resistor_l_um", "sense_cap_w_um", "sense_cap_l_um", "load_resistor_l_um",
+                     "load_cap_w_um", "load_cap_l_um", "zero_resistor_l_um"]
+PUMP_LENGTHS = ["mirror_w_um", "mirror_l_um", "int_cap_w_um", "int_cap_l_um"]
+HALF_PUMP_LENGTHS = ["resistor_w_um", "sense_resistor_l_um", "sense_cap_w_um", "sense_cap_l_um"]
+COPY_LENGTHS = ["copy_n_um", "copy_p_um"]
+SENSE_POINTS = ("half", "copy")
+INTEGRATORS = ("amplifier", "pump")
 
 
 def count(table, key, what, least):
@@ -57,6 +66,10 @@ def groups(sizes):
             length_nm(entries.get(key), f"{CELL}.offset.{key}")
         found["offset"] = dict(entries)
 
+    # so is the duty loop, which needs the offset loop inside it
+    if "duty_loop" in table:
+        found["duty_loop"] = duty_loop(table["duty_loop"], "offset" in found)
+
     # the chain squares each edge with an odd count, so the pulse is low while both inputs are high
     inverters = count(found["logic"], "pulse_inverters", f"{CELL}.logic.pulse_inverters", 3)
     if inverters % 2 == 0:
@@ -68,6 +81,32 @@ def groups(sizes):
     for value in widths[0] + widths[1]:
         length_nm(value, f"{CELL}.logic buffer width")
     return found
+
+
+def duty_loop(entries, inner):
+    """The duty loop's group, checked: its sense point, its integrator and their lengths."""
+    what = f"{CELL}.duty_loop"
+    if not isinstance(entries, dict):
+        raise SizeError(f"[{what}] must be a table")
+    if not inner:
+        raise SizeError(f"[{what}] needs the offset loop of [{CELL}.offset] inside it")
+    if entries.get("sense") not in SENSE_POINTS:
+        raise SizeError(f"{what}.sense must be one of {', '.join(SENSE_POINTS)}, not {entries.get('sense')!r}")
+    if entries.get("integrator") not in INTEGRATORS:
+        raise SizeError(f"{what}.integrator must be one of {', '.join(INTEGRATORS)}, "
+                        f"not {entries.get('integrator')!r}")
+
+    # An amplifier filters out and half the supply through its sense
+    # resistors and integrates on its load capacitor; a pump integrates on
+    # a gate behind its mirror and, against half the supply, makes it with
+    # its sense resistors.
+    if entries["integrator"] == "amplifier":
+        keys = AMPLIFIER_LENGTHS
+    else:
+        keys = PUMP_LENGTHS + (HALF_PUMP_LENGTHS if entries["sense"] == "half" else [])
+    for key in DUTY_LENGTHS + keys + (COPY_LENGTHS if entries["sense"] == "copy" else []):
+        length_nm(entries.get(key), f"{what}.{key}")
+    return dict(entries)
 
 
 def model(kit, width_um, what):
@@ -115,8 +154,14 @@ def schematic(kit, sizes):
     if "offset" in found:
         offset = dict(found["offset"], resistor_model=model(kit, found["offset"]["filter_resistor_w_um"],
                                                             f"{CELL}.offset.filter_resistor_w_um"))
-    return netlist.render(kit, TEMPLATE, cell=CELL, ports=PORTS, nmos=nmos, pmos=pmos, bias=found["bias"],
-                          gains=gain_chain(kit, found), offset=offset, coupling=coupling, replica=replica,
+    duty = None
+    if "duty_loop" in found:
+        duty = dict(found["duty_loop"])
+        if "resistor_w_um" in duty:
+            duty["resistor_model"] = model(kit, duty["resistor_w_um"], f"{CELL}.duty_loop.resistor_w_um")
+    return netlist.render(kit, TEMPLATE, cell=CELL, ports=PORTS, nmos=nmos, pmos=pmos, capacitor=capacitor,
+                          bias=found["bias"],
+                          gains=gain_chain(kit, found), offset=offset, duty=duty, coupling=coupling, replica=replica,
                           stage=found["stage"], logic=found["logic"], buffers=buffer_chain(found))
 
 

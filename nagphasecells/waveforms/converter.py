@@ -129,6 +129,7 @@ class CodeFigures:
     duty_pct: float
     supply_a: float
     set_reset_s: float | None
+    out_mean_pct: float = math.nan
 
 
 @dataclass(frozen=True)
@@ -203,7 +204,10 @@ def measure_code(wave, edges, setup, vdd, code):
         fall = next_crossing(edges.output_falls, before.output_s, strict=True)
         set_reset = (stage_lead(edges.set_rises, before.output_s, period, "stage_set", "rising")
                      - stage_lead(edges.reset_rises, fall, period, "stage_reset", "falling"))
-    return CodeFigures(code, last.delay_s, duties[-1], supply, set_reset)
+    # Mean of out over the last cycle against the supply: what a loop that
+    # compares the mean of out with half the supply would read as the duty
+    out_mean = mean_between(wave[TIME], wave[OUTPUT], before.output_s, last.output_s) / vdd * 100
+    return CodeFigures(code, last.delay_s, duties[-1], supply, set_reset, out_mean)
 
 
 def measure(wave, setup, vdd):
@@ -275,6 +279,7 @@ def report_lines(figures, corner):
     delays = [figure.delay_s * 1e12 for figure in figures]
     lines = [f"duty_pct = {plain(figure.duty_pct, 3)}" for figure in figures]
     lines += [f"delay_ps = {plain(delay, 3)}" for delay in delays]
+    lines += [f"out_mean_pct = {plain(figure.out_mean_pct, 3)}" for figure in figures]
     lines += [f"delay_spread_ps = {plain(summary.spread_s * 1e12, 3)}",
               f"delay_step_ps = {plain(summary.step_s * 1e12, 3)}",
               f"idd_ua = {plain(summary.supply_a * 1e6, 4)}"]

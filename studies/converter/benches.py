@@ -27,7 +27,7 @@ SCRIPT = STUDY / "benches.py"
 KIT = "sky130"
 
 LATCH_COLUMNS = " v(xdut.stage_set) v(xdut.stage_reset)"
-DUT_LINE = "xdut vdd vss core_p core_n ibias out converter\n"
+DUT_LINE = "xdut vdd vss dut_p core_n ibias out converter\n"
 
 # One period of 2.5 ns with the 10 x 10 um coupling capacitor, against
 # 160 um in the size table.
@@ -65,8 +65,9 @@ class Variant:
 # Variants of the size table
 # ----------------------------------------------------------------------
 # Every variant is the gain chain alone, as the converters of the lever
-# trail were, so an offset loop in the size table is left out of them.
-DROPPED_GROUPS = ("offset",)
+# trail were, so the offset and duty loops of the size table are left out
+# of them.
+DROPPED_GROUPS = ("offset", "duty_loop")
 
 # the three-stage converter chosen before the present one
 PREVIOUS = {"gain.stages":            3,
@@ -80,7 +81,7 @@ PREVIOUS = {"gain.stages":            3,
 VARIANTS = (Variant("one",          "The plan's named structure, one preamplifier of 160 uA and 6 kOhm loads",
                     {**PREVIOUS, "gain.stages": 1, "gain.tail_w_um": 16.0, "gain.load_l_um": 11.6}),
             Variant("three",        "Previous three-stage converter", PREVIOUS),
-            Variant("no_loop",      "The chosen converter without its offset loop", {}),
+            Variant("no_loop",      "The chosen converter without its offset and duty loops", {}),
             Variant("three_tail10", "Three stages with 10 um tails and 6.5 um loads",
                     {**PREVIOUS, "gain.tail_w_um": 10.0, "gain.load_l_um": 6.5}),
             Variant("four_small",   "Four stages with the previous sizes", {**PREVIOUS, "gain.stages": 4}),
@@ -183,10 +184,10 @@ def variant_netlist(kit, sizes, variant):
     # overrides after the banner
     banner = "".join(text.splitlines(keepends=True)[:2])
     if not variant.overrides:
-        return banner + f"\n* {SIZES} [converter] without its offset loop\n" + text[len(banner):]
+        return banner + f"\n* {SIZES} [converter] without its offset and duty loops\n" + text[len(banner):]
     width = max(len(key) for key in variant.overrides)
     listed = "".join(f"*   {key:<{width}} = {value}\n" for key, value in variant.overrides.items())
-    return banner + f"\n* {SIZES} [converter] without its offset loop, with these overrides\n" + listed \
+    return banner + f"\n* {SIZES} [converter] without its offset and duty loops, with these overrides\n" + listed \
         + text[len(banner):]
 
 

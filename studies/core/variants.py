@@ -85,7 +85,8 @@ VARIANTS = (
 MAIN_BENCH = Path("benches/sky130/sweep.sp")
 HEADROOM_BENCH = STUDY / "headroom.sp"
 BENCH_HOLD = 40
-BENCH_STOP = "1660.6875n"
+BENCH_WARM = 64
+BENCH_STOP = "1760.6875n"
 
 # The ss crossing with low passives, which no locked corner holds
 CROSSING_CORNER = """[[corner]]
@@ -186,7 +187,7 @@ def configuration(variant):
 def held_deck(variant):
     """The main bench with another hold, its stop time and setup line to match."""
     text = (ROOT / MAIN_BENCH).read_text()
-    stop = 1e9 * (0.6875e-9 + (24 + 16 * variant.hold) * 2.5e-9)
+    stop = 1e9 * (0.6875e-9 + (BENCH_WARM + 16 * variant.hold) * 2.5e-9)
     swaps = ((f".param hold       = {BENCH_HOLD}", f".param hold       = {variant.hold}"),
              (f".tran 5p {BENCH_STOP}", f".tran 5p {stop:.4f}n"),
              (f"hold_periods={BENCH_HOLD} ", f"hold_periods={variant.hold} "))

@@ -76,11 +76,55 @@ XRgain3_n vdd gain3_n vss sky130_fd_pr__res_high_po_0p69 l=7.800
 * the limiting stages would pass to the output duty, are cancelled.
 XRfilter_p gain3_p filter_p vss sky130_fd_pr__res_high_po_0p35 l=320.000
 XRfilter_n gain3_n filter_n vss sky130_fd_pr__res_high_po_0p35 l=320.000
-Xfilter_p vss filter_p vss vss sky130_fd_pr__nfet_01v8 W=5.000 L=5.000 nf=1
-Xfilter_n vss filter_n vss vss sky130_fd_pr__nfet_01v8 W=5.000 L=5.000 nf=1
+Xfilter_p vss filter_p vss vss sky130_fd_pr__nfet_01v8 W=3.500 L=3.500 nf=1
+Xfilter_n vss filter_n vss vss sky130_fd_pr__nfet_01v8 W=3.500 L=3.500 nf=1
 Xoffset_p gain0_p filter_p offset_tail vss sky130_fd_pr__nfet_01v8 W=2.000 L=1.000 nf=1
 Xoffset_n gain0_n filter_n offset_tail vss sky130_fd_pr__nfet_01v8 W=2.000 L=1.000 nf=1
 Xoffset_tail offset_tail ibias vss vss sky130_fd_pr__nfet_01v8 W=4.000 L=0.500 nf=1
+
+* Duty loop, outside the offset loop. The mean of out is compared with half
+* of the supply from a resistor divider. A resistor-loaded pair
+* amplifies the difference of the two filtered means, a capacitor between
+* its outputs makes the loop's dominant pole, above which the pair
+* integrates, and its outputs drive a trim pair.
+* The trim pair draws its small tail current from the offset loop's
+* filter nodes, so that it moves the mean that the offset loop holds, and
+* the offset loop carries the correction to the first stage. The tail
+* current clamps the correction.
+* out's mean on sense_p and half of the supply on sense_n, each halved towards
+* vdd, so that the pair's inputs sit at three quarters of the supply
+XRsense_p out sense_p vss sky130_fd_pr__res_high_po_0p35 l=106.000
+XRsense_p_up vdd sense_p vss sky130_fd_pr__res_high_po_0p35 l=106.000
+Xsense_p vss sense_p vss vss sky130_fd_pr__nfet_01v8 W=3.000 L=3.000 nf=1
+XRsense_n sense_n reference_0 vss sky130_fd_pr__res_high_po_0p35 l=106.000
+XRreference_0 reference_0 reference_1 vss sky130_fd_pr__res_high_po_0p35 l=106.000
+XRreference_1 reference_1 vss vss sky130_fd_pr__res_high_po_0p35 l=106.000
+XRsense_n_up vdd sense_n vss sky130_fd_pr__res_high_po_0p35 l=106.000
+Xsense_n vss sense_n vss vss sky130_fd_pr__nfet_01v8 W=3.000 L=3.000 nf=1
+* more duty raises duty_p and lowers duty_n
+Xduty_in_p duty_n sense_p duty_tail vss sky130_fd_pr__nfet_01v8 W=4.000 L=1.000 nf=1
+Xduty_in_n duty_p sense_n duty_tail vss sky130_fd_pr__nfet_01v8 W=4.000 L=1.000 nf=1
+XRduty_p vdd duty_p vss sky130_fd_pr__res_high_po_0p35 l=320.000
+XRduty_n vdd duty_n vss sky130_fd_pr__res_high_po_0p35 l=320.000
+* the capacitor's series resistor puts a zero near the crossover
+XCduty duty_p duty_zero sky130_fd_pr__cap_mim_m3_1 w=20.000 l=20.000
+XRduty_zero duty_zero duty_n vss sky130_fd_pr__res_high_po_0p35 l=21.000
+Xduty_tail duty_tail ibias vss vss sky130_fd_pr__nfet_01v8 W=0.420 L=1.000 nf=1
+Xtrim_p filter_n duty_p trim_tail vss sky130_fd_pr__nfet_01v8 W=1.000 L=0.500 nf=1
+Xtrim_n filter_p duty_n trim_tail vss sky130_fd_pr__nfet_01v8 W=1.000 L=0.500 nf=1
+Xtrim_tail trim_tail ibias vss vss sky130_fd_pr__nfet_01v8 W=0.420 L=6.000 nf=1
+* While the latch's pulses stop, as at the operating point and whenever
+* the clocks stop, active decays, idle rises and the hold switches tie
+* duty_p to duty_n and sense_p to sense_n, so that the loop starts from no
+* correction rather than from its clamp.
+Xactive_set active set_pulse vdd vdd sky130_fd_pr__pfet_01v8 W=0.840 L=0.150 nf=1
+Xactive_reset active reset_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.840 L=0.150 nf=1
+Xactive_sink active ibias vss vss sky130_fd_pr__nfet_01v8 W=0.420 L=8.000 nf=1
+Xidle active idle vdd vss converter_inv
+Xhold_n duty_p idle duty_n vss sky130_fd_pr__nfet_01v8 W=1.000 L=0.150 nf=1
+Xhold_p duty_p active duty_n vdd sky130_fd_pr__pfet_01v8 W=1.000 L=0.150 nf=1
+Xbalance_n sense_p idle sense_n vss sky130_fd_pr__nfet_01v8 W=1.000 L=0.150 nf=1
+Xbalance_p sense_p active sense_n vdd sky130_fd_pr__pfet_01v8 W=1.000 L=0.150 nf=1
 
 * coupling to the stage inputs, biased from the replica
 XCcouple_p gain3_p couple_p sky130_fd_pr__cap_mim_m3_1 w=31.600 l=31.600

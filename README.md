@@ -22,7 +22,7 @@ The cells built so far are listed in the following table.
 | cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 | cross_quad_nmos, cross_quad_pmos | SG13G2 | the same pairs at the SG13G2 core pair's size | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst, section 4) |
 | resistor_pair | SKY130, SG13G2 | two 2 kOhm (SKY130) or 1.56 kOhm (SG13G2) poly resistors of two segments each, interdigitated with dummies, series straps by the router, in a substrate ring | DRC, LVS and extraction pass in sign-off, and the own value and match check passes (doc/resistor_pair.rst) |
-| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners, and misses the spread row at ss_hot (6.98 ps) and nfast_pslow_hot (5.96 ps) against 5.9 ps and the step row at ss_hot (3.19 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 45.2 to 56.0 % against 47 to 53 % (doc/converter.rst, doc/studies/converter.rst) |
+| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages with an offset loop, a duty loop that senses out against half the supply and trims the offset loop, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners (49.90 to 50.24 %), and misses the spread row at ss_hot (6.54 ps) against 5.9 ps and the step row at ss_hot (3.22 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 49.42 to 50.65 % in the 13 samples that settled with the earlier warm-up of 96 periods (doc/converter.rst, doc/studies/converter.rst, section 9) |
 | phase_interpolator | SKY130 | the block: two CML input buffers, two NMOS cross-quad pairs on a resistor pair with MIM integrating capacitors, the weight DAC with a switch pair per group and code inverters, a bias mirror, the converter, into a fan-out of four | schematic only; in sign-off its code-sweep testbench meets phase_inl and phase_dnl at the six locked corners (doc/phase_interpolator.rst, doc/studies/core.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
@@ -62,6 +62,12 @@ script, which `signoff` runs in each run folder. It fails a code whose
 delay or duty has not settled, an output that does not reach both rails
 and a run whose supply node differs from the corner's supply
 (doc/converter.rst, section 2).
+`python -m nagphasecells post-startup` is the post script of the duty
+loop study's start-up decks. It prints how many periods after the clocks
+start, or after the supply ramp ends, out's duty enters 45 to 55 % and
+stays there, and the loop's decay time constant between bands of 1 % and
+0.1 % around its final duty, and fails a run whose last cycles are out of
+the window or miss an edge (doc/studies/converter.rst, section 9.7).
 `make crossings KIT=sky130` runs the tail and converter benches on the
 schematic at the crossing corners of `signoff/crossings_sky130.toml`,
 outside `make check`.
@@ -128,7 +134,8 @@ Of pytest, about 13 s is one test that runs a study deck three times to
 show that a seed repeats its draws, and a few seconds go to `signoff
 extract` of the two resistor pairs and one ngspice run of an RC low-pass.
 The sizing studies (`make study`), the converter study
-(`studies/converter`), the core study (`studies/core`) and the crossing
+(`studies/converter` and `studies/duty_loop`), the core study
+(`studies/core`) and the crossing
 runs (`make crossings KIT=sky130`, about 4 minutes on 8 cores) are not
 part of CI; from an empty `build/study` folder the sizing studies took
 160 s on 8 cores.
@@ -143,7 +150,7 @@ part of CI; from an empty `build/study` folder the sizing studies took
 | sizes/ | size tables read by both schematic and layout |
 | templates/ | netlist templates, one folder per kit |
 | benches/ | ngspice testbenches, one folder per kit |
-| studies/ | ngspice decks of the sizing studies, their runner and the committed results; the converter structure study (studies/converter); the core study (studies/core) |
+| studies/ | ngspice decks of the sizing studies, their runner and the committed results; the converter structure study (studies/converter) and its duty loop study (studies/duty_loop); the core study (studies/core) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheets and the design review table |
 | tests/ | pytest; tests/cases holds the project's own inputs, tests/faults the patches of the planted faults; tests/fixtures is for files from elsewhere, and holds none yet, so it is not in the repository |
