@@ -222,14 +222,11 @@ ngspice run.
 -------------------------
 
 The results at the six locked corners are given in the following table.
-They come from ``signoff sim signoff/interpolator_sky130.toml converter
---schematic -j 3`` (signoff 1.6c) on the build of this revision, at 50 %
-input duty. The converter rows are stretch rows of the project (47 to
-53 % duty, 5.9 ps of spread and 3.1 ps of step), so they are printed and
-gate nothing.
-The same command with ``-j 6``, run after v(vdd) was added to the wave
-table and the settling check was extended to every period of the last
-spacing, printed the same figure for every code at every corner.
+They come from the sign-off run of ``.ci/run`` on a clean clone of the
+revision that added the duty loop, at 50 % input duty, on the schematic
+with the extracted resistor pair as the core load. The converter rows are
+stretch rows of the project (47 to 53 % duty, 5.9 ps of spread and 3.1 ps
+of step), so they are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -243,47 +240,47 @@ spacing, printed the same figure for every code at every corner.
      - Set less reset (ps)
      - Supply (uA)
    * - tt
-     - 517.3 to 522.1
-     - 4.71
+     - 515.7 to 520.5
+     - 4.79
      - 2.62 (0 to 1)
-     - 49.67 to 49.68
-     - 8.0 to 8.2
-     - 634.4
+     - 50.01 to 50.02
+     - 8.6 to 8.9
+     - 650.7
    * - ss_cold
-     - 659.9 to 664.5
-     - 4.59
-     - 2.64 (0 to 1)
-     - 49.42 to 49.43
-     - 14.3 to 14.5
-     - 632.7
+     - 653.8 to 658.5
+     - 4.70
+     - 2.91 (0 to 1)
+     - 50.23 to 50.24
+     - 15.2 to 15.5
+     - 646.6
    * - ss_hot
-     - 693.9 to 700.9
-     - 6.93
-     - 3.14 (0 to 1)
-     - 49.59
-     - 10.1 to 10.2
-     - 604.6
+     - 697.9 to 704.5
+     - 6.62
+     - 3.17 (0 to 1)
+     - 49.94 to 49.96
+     - 10.9 to 11.3
+     - 617.7
    * - ff_cold
-     - 385.3 to 389.0
-     - 3.75
-     - 2.06 (0 to 1)
-     - 49.78 to 49.79
-     - 5.3 to 5.6
-     - 662.2
+     - 382.2 to 386.4
+     - 4.27
+     - 2.26 (0 to 1)
+     - 50.00 to 50.01
+     - 5.7 to 5.9
+     - 682.1
    * - nfast_pslow_hot
-     - 598.6 to 604.5
-     - 5.95
-     - 2.93 (0 to 1)
-     - 49.61
-     - 9.6 to 9.7
-     - 586.8
+     - 601.4 to 607.0
+     - 5.59
+     - 2.92 (0 to 1)
+     - 49.90 to 49.95
+     - 11.8 to 12.1
+     - 601.3
    * - nslow_pfast_cold
-     - 450.3 to 454.3
-     - 4.04
-     - 2.53 (0 to 1)
-     - 49.72 to 49.73
-     - 6.9 to 7.1
-     - 687.0
+     - 446.3 to 450.6
+     - 4.34
+     - 2.66 (0 to 1)
+     - 50.02 to 50.03
+     - 7.1 to 7.4
+     - 704.9
 
 The delay of each code, in ps, is given in the following table from the
 same run. The duty of every code lies within the corner's range above.
@@ -300,141 +297,145 @@ same run. The duty of every code lies within the corner's range above.
      - nfast_pslow_hot
      - nslow_pfast_cold
    * - 0
-     - 521.00
-     - 663.26
-     - 698.08
-     - 388.95
-     - 602.59
-     - 453.81
+     - 519.54
+     - 657.39
+     - 701.96
+     - 386.25
+     - 605.32
+     - 450.09
    * - 1
-     - 518.38
-     - 660.62
-     - 694.94
-     - 386.89
-     - 599.66
-     - 451.28
+     - 516.92
+     - 654.48
+     - 698.79
+     - 383.98
+     - 602.40
+     - 447.44
    * - 2
-     - 517.35
-     - 659.91
-     - 693.93
-     - 385.30
-     - 598.55
-     - 450.25
+     - 515.75
+     - 653.79
+     - 697.86
+     - 382.17
+     - 601.45
+     - 446.27
    * - 3
-     - 518.32
-     - 660.58
-     - 694.48
-     - 386.56
-     - 599.43
-     - 450.99
+     - 516.87
+     - 654.59
+     - 698.42
+     - 383.85
+     - 602.54
+     - 447.52
    * - 4
-     - 519.13
-     - 661.46
-     - 695.42
-     - 387.78
-     - 600.56
-     - 452.21
+     - 517.81
+     - 655.46
+     - 699.52
+     - 384.92
+     - 603.92
+     - 448.55
    * - 5
-     - 519.88
-     - 662.14
-     - 696.29
-     - 388.36
-     - 601.51
-     - 452.85
+     - 518.60
+     - 656.24
+     - 700.47
+     - 385.65
+     - 605.02
+     - 449.14
    * - 6
-     - 520.38
-     - 662.54
-     - 696.91
-     - 388.64
-     - 602.22
-     - 453.21
+     - 519.06
+     - 656.72
+     - 701.14
+     - 386.03
+     - 605.82
+     - 449.49
    * - 7
-     - 520.62
-     - 662.81
-     - 697.38
-     - 388.74
-     - 602.67
-     - 453.41
+     - 519.31
+     - 656.96
+     - 701.59
+     - 386.10
+     - 606.28
+     - 449.74
    * - 8
-     - 520.67
-     - 662.93
-     - 697.68
-     - 388.84
-     - 602.92
-     - 453.57
+     - 519.51
+     - 657.11
+     - 701.85
+     - 386.12
+     - 606.52
+     - 449.95
    * - 9
-     - 520.87
-     - 662.96
-     - 697.88
-     - 388.93
-     - 603.04
-     - 453.54
+     - 519.67
+     - 657.21
+     - 702.04
+     - 386.19
+     - 606.61
+     - 450.10
    * - 10
-     - 521.00
-     - 663.09
-     - 697.95
-     - 388.80
-     - 603.11
-     - 453.45
+     - 519.67
+     - 657.36
+     - 702.07
+     - 386.29
+     - 606.61
+     - 450.12
    * - 11
-     - 520.91
-     - 663.16
-     - 698.07
-     - 388.90
-     - 603.12
-     - 453.71
+     - 519.63
+     - 657.35
+     - 702.24
+     - 386.15
+     - 606.46
+     - 450.00
    * - 12
-     - 521.06
-     - 663.09
-     - 698.48
-     - 388.84
-     - 603.12
-     - 453.51
+     - 519.83
+     - 657.35
+     - 702.53
+     - 386.34
+     - 606.38
+     - 450.23
    * - 13
-     - 521.12
-     - 663.36
-     - 699.37
-     - 388.99
-     - 603.50
-     - 453.73
+     - 519.75
+     - 657.54
+     - 703.16
+     - 386.20
+     - 606.45
+     - 450.07
    * - 14
-     - 521.67
-     - 663.75
-     - 700.60
-     - 388.94
-     - 604.20
-     - 453.69
+     - 520.29
+     - 657.90
+     - 704.30
+     - 386.37
+     - 606.97
+     - 450.37
    * - 15
-     - 522.06
-     - 664.50
-     - 700.86
-     - 389.05
-     - 604.50
-     - 454.30
+     - 520.53
+     - 658.49
+     - 704.48
+     - 386.44
+     - 607.04
+     - 450.61
 
-The duty cycle holds 49.4 to 49.8 % at every corner and code. The delay is
-smallest at code 2 and largest at code 15 at every corner. The spread row
-is missed at ss_hot by 1.03 ps and at nfast_pslow_hot by 0.05 ps, and the
-step row at ss_hot by 0.04 ps. Without the offset loop the same sizes met
-all three rows at every corner (5.64 ps and 2.53 ps at ss_hot), so the loop
-costs about 1.3 ps of spread at the hot corners. The set path is 5 to
-15 ps slower than the reset path, which costs at most 0.6 % of duty. The
-sign-off run of ``make check``, whose core load is the extracted resistor
-pair, printed 6.98 ps of spread and 3.19 ps of step at ss_hot, and the same
-rows met and missed.
+The duty holds 49.90 to 50.24 % at every corner and code, against 49.4 to
+49.8 % with the offset loop alone. The spread row is missed at ss_hot by
+0.72 ps and the step row at ss_hot by 0.07 ps, as before the duty loop
+(6.98 and 3.19 ps then), and nfast_pslow_hot, which missed the spread row
+by 0.06 ps before, now meets it with 5.59 ps. The set path is 6 to 15 ps
+slower than the reset path, which the duty loop takes out with the rest.
 
-With 1 % input duty error both ways (``--at input_duty=0.49,0.51`` on the
-same command), the duty stays within 47.60 % (ss_cold, 51 % input) and
-51.44 % (ff_cold, 49 % input) over the six corners and 16 codes, against
-44.8 to 54.6 % at tt for the same sizes without the loop (the converter
-study, section 5). The spread and step are not held at an input duty
-error, where the stimulus itself is no longer symmetric.
+With 1 % input duty error both ways (``signoff sim
+signoff/interpolator_sky130.toml converter --schematic --at
+input_duty=0.49,0.51``, run ``dl_input_duty`` of the duty loop study's
+results), every code settles within the bench's holds at the six corners,
+and the duty stays within 49.63 % (ss_hot, 51 % input) and 50.41 %
+(ss_cold, 49 % input), against 47.60 to 51.44 % with the offset loop
+alone. The loop moves the threshold to where the wave's duty is 50 %,
+which shifts the delay by about 90 ps at 49 % input and spreads it over
+the codes by up to 13.4 ps (ss_hot), and by up to 6.3 ps at 51 %. The
+spread and step rows are not held at an input duty error, where the
+stimulus itself is no longer symmetric, and the block's duty bench will
+judge the duty there.
 
-The supply current is 634 uA at tt, 234 uA over the 400 uA share of the
-plan, because the fourth gain stage, its current and the offset loop are
-what hold the spread and the duty (the converter study, sections 4 and 5).
-It does not hold the bias reference, which the block's bias mirror
-carries.
+The supply current is 650.7 uA at tt, 250.7 uA over the 400 uA share of
+the plan and 16.3 uA more than with the offset loop alone, because the
+fourth gain stage, its current and the two loops are what hold the spread
+and the duty (the converter study, sections 4, 5 and 9). It does not hold
+the bias reference, which the block's bias mirror carries. Over 20
+mismatch samples at tt, a study run outside CI, the duty spans 48.88 to 50.88 %, sigma 0.46 %
+(the converter study, section 9.4).
 
 -------------------------
 4  Not run
@@ -443,11 +444,11 @@ carries.
 The converter has no layout, so DRC, LVS, extraction and a LEF are not
 run, and the results above are on the schematic with ideal core currents.
 Mismatch samples and input duty error are not part of the converter rows
-and are not run in CI. The converter study ran 20 mismatch samples at tt,
-where the duty spans 45.2 to 56.0 % (section 5 of the study), which the
-SKY130 interpolator row of ``signoff/pending`` carries. The crossing
-corners, run outside CI with ``make crossings KIT=sky130``, miss the
-spread row at the two hot crossings at the lowest supply (7.71 ps at ff and
-6.26 ps at fs) and the step row at the ff one (3.84 ps). The step at the
-fs crossing is 2.79 ps, which meets its row (the converter study, section
-6). A crossing row of ``signoff/pending`` carries these misses.
+and are not run in CI. The converter study ran 20 mismatch samples at tt
+(section 9.4 of the study). The crossing corners, run outside CI with
+``make crossings KIT=sky130`` on the converter with its duty loop, hold the
+duty within 49.97 to 50.15 % and miss the spread row at the two hot
+crossings at the lowest supply (8.32 ps at ff and 6.15 ps at fs) and the
+step row at the ff one (4.07 ps), where the converter without its duty
+loop gave 7.71, 6.26 and 3.84 ps (the converter study, section 6). A
+crossing row of ``signoff/pending`` carries these misses.

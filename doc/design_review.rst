@@ -976,9 +976,8 @@ area, and belong to the SG13G2 and jitter work.
        lands at the first stage.
      - The converter bench over 20 samples at tt (the converter study,
        section 9.4); the plus and minus 5 mV runs (section 9.5).
-     - Met in the 13 samples that settled with a warm-up of 96 periods:
-       49.42 to 50.65 % over the samples and codes, sigma 0.33 %,
-       spread 4.55 to 4.99 ps (the converter study, section 9.4).
+     - Met: 48.88 to 50.88 % over the 20 samples and codes, sigma 0.46 %,
+       spread 4.55 to 5.07 ps (the converter study, section 9.4).
    * - AA2
      - The converter bench and the block's benches over corners, samples
        and faults would take about 90 minutes on 8 cores.

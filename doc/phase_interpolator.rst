@@ -173,11 +173,12 @@ does.
 -------------------------
 
 The results at the six locked corners are given in the following table.
-They come from ``signoff run signoff/interpolator_sky130.toml -j 8``
-(signoff 1.6c) on the build of this revision, on the schematic, at 50 %
-input duty, with INL and DNL as ranges over the 16 codes. Both rows are
-met at every corner, and their items after extraction wait for the
-layout.
+They come from the sign-off run of ``.ci/run`` on a clean clone of the
+revision that gave the converter its duty loop (signoff 1.6c), on the
+schematic, at 50 % input duty, with INL and DNL as ranges over the 16
+codes. Both rows are met at every corner, and their items after
+extraction wait for the layout. Before the duty loop the worst figures were
+0.302 LSB of INL and -0.089 to 0.100 LSB of DNL, both at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -189,41 +190,41 @@ layout.
      - DNL (LSB)
      - Delay of code 0 (ps)
    * - tt
-     - 0 to 0.161
-     - 6
-     - -0.059 to 0.050
-     - 1185.2
+     - 0 to 0.184
+     - 5
+     - -0.070 to 0.053
+     - 1182.6
    * - ss_cold
-     - 0 to 0.214
+     - 0 to 0.217
      - 5
-     - -0.087 to 0.064
-     - 1345.4
+     - -0.079 to 0.072
+     - 1337.5
    * - ss_hot
-     - 0 to 0.087
+     - -0.006 to 0.056
      - 14
-     - -0.069 to 0.031
-     - 1402.4
+     - -0.035 to 0.022
+     - 1406.1
    * - ff_cold
-     - 0 to 0.302
+     - 0 to 0.304
      - 6
-     - -0.089 to 0.100
-     - 1016.9
+     - -0.092 to 0.101
+     - 1014.2
    * - nfast_pslow_hot
-     - 0 to 0.114
+     - 0 to 0.143
      - 6
-     - -0.055 to 0.032
-     - 1287.5
+     - -0.043 to 0.041
+     - 1290.3
    * - nslow_pfast_cold
-     - 0 to 0.251
+     - 0 to 0.262
      - 5
-     - -0.076 to 0.085
-     - 1098.9
+     - -0.084 to 0.088
+     - 1094.3
 
 The INL is a bow that peaks at codes 5 and 6. It is largest at the two
 cold corners at the highest supply, ff_cold and nslow_pfast_cold, and
 ff_cold also has the shortest time constant. The worst DNL is the step
-from code 1 to code 2 at those two corners and the closing step from code
-15 to code 0 elsewhere. The delay runs from the I clock's edge to out and
+from code 2 to code 3 at ff_cold and from code 1 to code 2 at
+nslow_pfast_cold, and the closing step from code 15 to code 0 elsewhere. The delay runs from the I clock's edge to out and
 changes with the corner by about 390 ps, which does not enter INL or
 DNL. The same runs with the core's crossing printed, the choice of
 the core and its budget, the headroom of the units and the run with
@@ -248,29 +249,29 @@ runs' wave tables with the same post script.
      - INL (LSB)
      - DNL (LSB)
    * - tt
-     - -0.501 to 0.561
-     - -0.534 to 0.645
+     - -0.502 to 0.570
+     - -0.529 to 0.653
    * - ss_cold
-     - -0.507 to 0.613
-     - -0.557 to 0.699
+     - -0.523 to 0.603
+     - -0.553 to 0.701
    * - ss_hot
-     - -0.503 to 0.575
-     - -0.536 to 0.622
+     - -0.515 to 0.543
+     - -0.538 to 0.610
    * - ff_cold
-     - -0.513 to 0.596
-     - -0.537 to 0.711
+     - -0.523 to 0.599
+     - -0.541 to 0.711
    * - nfast_pslow_hot
-     - -0.491 to 0.544
-     - -0.518 to 0.613
+     - -0.497 to 0.533
+     - -0.519 to 0.626
    * - nslow_pfast_cold
-     - -0.522 to 0.598
-     - -0.549 to 0.725
+     - -0.528 to 0.604
+     - -0.550 to 0.723
 
 The half unit puts code 1 half an LSB early and every odd-to-even step
 half an LSB long, so ``unit_half_width_dnl`` is caught at every corner,
-with a margin of 0.11 to 0.23 LSB over the 0.5 LSB limit.
+with a margin of 0.11 to 0.22 LSB over the 0.5 LSB limit.
 ``unit_half_width`` is not caught, as the plan expects (the architecture,
-section 4.4). The INL stays inside 1 LSB with 0.39 LSB to spare, and the
+section 4.4). The INL stays inside 1 LSB with 0.40 LSB to spare, and the
 design is not made worse to catch it. While the block has no layout the
 ``phase_inl`` row fails without the fault too, so the sign-off command
 cannot judge the entry, and it stands in ``signoff/pending`` with these

@@ -522,11 +522,13 @@ sign-off configuration. Every command line is in
 sigma is that of the samples' mean duty, and the current is the
 converter's supply current at tt nominal.
 
-The candidates' duty in % is given in the following table.
+The candidates' duty in % is given in the following table, from the runs
+``dl_candidates`` (copy_amp and half_pump), ``dl_final`` (half_amp at the
+corners) and ``dl_mc192`` (half_amp over the samples).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 20 24 20 20
 
    * - Candidate
      - ss_cold
@@ -537,18 +539,41 @@ The candidates' duty in % is given in the following table.
      - 50.23 to 50.24
      - 50.01 to 50.02, 650.7 uA
      - 50.00 to 50.01
-     - 49.42 to 50.65, sigma 0.33, in 13 samples
+     - 48.88 to 50.88, sigma 0.46
+   * - copy_amp
+     - 50.49 to 50.50
+     - 50.24 to 50.25, 655.4 uA
+     - 50.02 to 50.03
+     - not run
+   * - half_pump
+     - 39.13 to 39.81
+     - 44.60 to 45.05, 647.8 uA
+     - 44.86 to 45.14
+     - not run
 
-The chosen loop's figures come from the run ``dl_final`` with a warm-up
-of 96 periods. In it 6 of the 20 samples had not settled at code 0 (0.53
-to 0.86 ps still to come by the extrapolation), and one had not finished
-when these figures were taken, so the range and sigma are those of 13
-samples. The bench's warm-up is now 192 periods (section 9.8). Over
-the 13 samples the delay spread stays within 4.55 to 4.99 ps and the step
-within 1.97 to 4.26 ps, against a nominal 4.78 and 2.62 ps, where the
-converter with its offset loop alone spread up to 11.55 ps over 20
-samples (section 5). The candidates copy_amp and half_pump had not been
-run on their final sizes when this section was written.
+The amplifier holds the duty within 0.24 % of 50 % at the three corners
+against either sense point, but the inverted copy adds 0.23 to 0.26 % at
+tt and ss_cold, where its trip point and out's slower edges differ, for
+4.7 uA more and twice the capacitor area. The pump settles far from 50 %
+(44.6 % at tt, and 39.1 % at ss_cold at its clamp), because its switched
+tail node loses its charge to one branch at every edge (section 9.3,
+step 3), and it spreads the delay by 10.5 ps at tt and 27.5 ps at
+ss_cold. half_amp is therefore chosen: it is the most accurate, draws the
+least of the two amplifiers and needs the least area, and its start-up
+and settling are those of section 9.7.
+
+Over the 20 samples at tt of ``dl_mc192`` every sample settled within the
+bench's holds, the duty spans 48.88 to 50.88 % over the samples and codes with
+a sigma of 0.46 % of the samples' mean duty, the delay spread
+4.55 to 5.07 ps and the step 2.12 to 4.24 ps, against a nominal 4.79 and
+2.62 ps, where the converter with its offset loop alone spanned 45.2 to
+56.0 % and spread up to 11.55 ps over its 20 samples (section 5). The
+crossing corners of ``make crossings KIT=sky130`` hold the duty within
+49.97 to 50.15 % with the duty loop, and the spread at the hot crossing
+at the lowest supply rises from 7.71 to 8.32 ps (``studies/duty_loop/results_sky130.md``).
+The supply current over the samples is 627 to 717 uA. In the earlier run
+``dl_final``, with a warm-up of 96 periods, the 13 samples that settled
+gave every code's duty within 0.016 % of these.
 
 9.5  Offset runs and loop gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -710,7 +735,10 @@ start sets the holds. The converter bench warms up for 192 periods, where
 it had 24, and holds each code 48, where it held 32, so it runs 960
 periods in place of 536. With a warm-up of 96 periods, 6 of the 20
 samples at tt were still creeping at code 0, 0.53 to 0.86 ps from settled
-by the extrapolation (run ``dl_final``), and the warm-up was doubled. The interpolator's sweep warms up for 64 periods, where it
+by the extrapolation (run ``dl_final``), and the warm-up was doubled.
+With 192 periods every one of the 20 samples settled (``dl_mc192``), and
+so did every code at the six corners at 49 % and at 51 % input duty
+(``dl_input_duty``), where the duty stays within 49.63 to 50.41 %. The interpolator's sweep warms up for 64 periods, where it
 had 24, and keeps its hold of 40, so it runs 704 periods in place of 664.
 One converter run of 864 periods took 253 to 274 s, and one sweep run 439
 to 460 s, with eight runs sharing the machine (``dl_final``, ``dl_sweepz``
@@ -752,3 +780,11 @@ samples were run on the chosen structure and, for input duty, on the
 chosen sizes without the loop, at the corners that section 5 names. The
 converter's supply current, and so its bias currents, were not traded
 against the block's other stages.
+
+Of the duty loop, the candidates copy_amp and half_pump were run at tt,
+ss_cold and ff_cold nominal, and their runs over 20 mismatch samples were
+not made. The plus and minus 5 mV runs were made at tt only, so the
+loop's gain was not measured at ss_cold and ff_cold. The loop's noise was
+not simulated, and neither the block's sweep nor its duty bench has been
+run over mismatch samples with the loop. The design trail's scratch runs
+of section 9.3 are not kept.

@@ -22,7 +22,7 @@ The cells built so far are listed in the following table.
 | cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 | cross_quad_nmos, cross_quad_pmos | SG13G2 | the same pairs at the SG13G2 core pair's size | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst, section 4) |
 | resistor_pair | SKY130, SG13G2 | two 2 kOhm (SKY130) or 1.56 kOhm (SG13G2) poly resistors of two segments each, interdigitated with dummies, series straps by the router, in a substrate ring | DRC, LVS and extraction pass in sign-off, and the own value and match check passes (doc/resistor_pair.rst) |
-| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages with an offset loop, a duty loop that senses out against half the supply and trims the offset loop, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners (49.90 to 50.24 %), and misses the spread row at ss_hot (6.54 ps) against 5.9 ps and the step row at ss_hot (3.22 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 49.42 to 50.65 % in the 13 samples that settled with the earlier warm-up of 96 periods (doc/converter.rst, doc/studies/converter.rst, section 9) |
+| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages with an offset loop, a duty loop that senses out against half the supply and trims the offset loop, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners (49.90 to 50.24 %), and misses the spread row at ss_hot (6.54 ps) against 5.9 ps and the step row at ss_hot (3.22 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 48.88 to 50.88 % (sigma 0.46 %) (doc/converter.rst, doc/studies/converter.rst, section 9) |
 | phase_interpolator | SKY130 | the block: two CML input buffers, two NMOS cross-quad pairs on a resistor pair with MIM integrating capacitors, the weight DAC with a switch pair per group and code inverters, a bias mirror, the converter, into a fan-out of four | schematic only; in sign-off its code-sweep testbench meets phase_inl and phase_dnl at the six locked corners (doc/phase_interpolator.rst, doc/studies/core.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
@@ -101,34 +101,37 @@ substitute package is used.
 
 CI must end within 60 minutes. The measured times of `.ci/run` on a clean
 clone with an empty HOME are given in the following table, in seconds.
-The 8-core column is a run of the revision before this table was written,
-whose netlists, benches, post scripts and faults equal this one's. The
-2-core column was not run for this revision. Its figures are estimates
-from the per-run times below, and the 2-core figure stays a goal, not a
-bar.
+The 8-core column is the run of the revision that gave the converter its
+duty loop, whose netlists, benches, post scripts and faults equal this
+one's; study runs outside CI shared the machine with it for part of its
+fault phase. The 2-core column was not run. Its figures are estimates from
+the per-run times below, and the 2-core figure stays a goal, not a bar.
 
 | Step | 8 cores | 2 cores (estimate, not run) |
 |---|---|---|
 | Install (venv and pip) | 14 | 15 |
 | Build | 1 | 1 |
-| pytest | 35 | 35 |
-| `signoff run signoff/interpolator_sky130.toml` | 2585 | about 3800 |
-| `signoff run signoff/interpolator_sg13g2.toml` | 20 | 60 |
-| Total | 2656 | about 3900 |
+| pytest | about 40 | about 40 |
+| `signoff run signoff/interpolator_sky130.toml` | 3326 | about 4300 |
+| `signoff run signoff/interpolator_sg13g2.toml` | 22 | 60 |
+| Total | 3404 | about 4400 |
 
-The SKY130 sign-off took 472 s in its specification rows and 2112 s in its
-faults. The code-sweep bench of the interpolator is a transient of 664
-periods at a 5 ps step, which took 365 to 374 s a corner in that run with
-eight runs sharing the machine. The sign-off command runs the corners of
-one fault one after another, so the two half-width unit faults, each of
-which simulates the sweep at the six corners, take about 35 minutes
-however many cores there are, and they set the CI time. The converter
-bench takes about 3.5 minutes a corner on one core, and the tail bench at
-six corners with 40 samples each and the three layout faults take most of
-the rest of the specification rows. On 2 cores the specification rows
-would need about 56 CPU minutes, about 28 minutes, ahead of the same
-35 minutes of faults, which is past 60 minutes. The core study measured
-the time step as the first lever (doc/studies/core.rst, section 3).
+The SKY130 sign-off took 731 s in its specification rows and 2594 s in
+its faults. The code-sweep bench of the interpolator is a transient of 704
+periods at a 5 ps step (664 before the converter's duty loop lengthened
+its warm-up), and one run took 413 to 487 s in the fault phase where no
+study run competed, against 365 to 374 s before. The sign-off command runs
+the corners of one fault one after another, so the two half-width unit
+faults, each of which simulates the sweep at the six corners, take about
+45 minutes however many cores there are, and they set the CI time, which
+is now about 57 minutes against the limit of 60. The converter bench is a
+transient of 960 periods (536 before the duty loop), and one run took 253
+to 274 s at 864 periods with eight runs sharing the machine, against about
+210 s at 536 periods before. The tail bench at six corners with 40 samples
+each and the three layout faults take most of the rest of the
+specification rows. The levers of the plan (section 3.8) are needed
+before the duty and mismatch benches join CI, and the time step comes
+first (doc/studies/core.rst, section 3).
 
 Of pytest, about 13 s is one test that runs a study deck three times to
 show that a seed repeats its draws, and a few seconds go to `signoff
@@ -136,7 +139,7 @@ extract` of the two resistor pairs and one ngspice run of an RC low-pass.
 The sizing studies (`make study`), the converter study
 (`studies/converter` and `studies/duty_loop`), the core study
 (`studies/core`) and the crossing
-runs (`make crossings KIT=sky130`, about 4 minutes on 8 cores) are not
+runs (`make crossings KIT=sky130`, about 20 minutes with `JOBS=2` since the duty loop) are not
 part of CI; from an empty `build/study` folder the sizing studies took
 160 s on 8 cores.
 

@@ -20,6 +20,10 @@ signoff sim signoff/interpolator_sky130.toml converter --schematic --corner tt -
 signoff sim studies/duty_loop/sky130.toml inner no_loop --schematic --corner tt --at offset=0.005,-0.005,0 -j 2 --out build/signoff/dl_offset_inner
 signoff sim studies/duty_loop/sky130.toml op startup_low startup_high ramp --schematic --corner tt,ss_cold,ff_cold -j 3 --out build/signoff/dl_startup
 signoff sim studies/duty_loop/sky130.toml startup_low --schematic --corner ss_cold,ff_cold,tt --at offset=0.005 -j 3 --out build/signoff/dl_startup_offset
+signoff sim studies/duty_loop/sky130.toml copy_amp half_pump --schematic --corner tt,ss_cold,ff_cold -j 2 --out build/signoff/dl_candidates
+signoff sim signoff/interpolator_sky130.toml converter --schematic --corner tt --samples 20 -j 4 --out build/signoff/dl_mc192
+signoff sim signoff/interpolator_sky130.toml converter --schematic --at input_duty=0.49,0.51 -j 6 --out build/signoff/dl_input_duty
+make crossings KIT=sky130 JOBS=2
 ```
 
 The runs `dl_final` and `dl_offset_loop` were made with the converter
@@ -97,25 +101,69 @@ the decay time constant between the 1 % and 0.1 % bands, in periods.
 | ramp | 0.30, 9.55 | 0.23, 10.42 | 0.18, 9.12 |
 | startup_low, +5 mV | 1.90, 8.69 | 1.85, 13.90 | 1.79, 7.82 |
 
-## 8 Mismatch samples at tt
+## 8 Candidates
 
-From `dl_final` (warm-up 96 periods). Samples 5, 6, 7, 9, 14 and 16 had
-not settled at code 0 (extrapolated residuals of 0.53 to 0.86 ps), and
-sample 20 had not finished when the table was taken.
+From `dl_candidates`. Duty over the 16 codes in %.
+
+| Candidate | ss_cold | tt | ff_cold | Supply at tt (uA) | Spread at tt (ps) |
+|---|---|---|---|---|---|
+| copy_amp | 50.486 to 50.501 | 50.237 to 50.253 | 50.023 to 50.031 | 655.38 | 4.701 |
+| half_pump | 39.134 to 39.806 | 44.598 to 45.049 | 44.860 to 45.138 | 647.84 | 10.491 |
+
+## 9 Mismatch samples at tt
+
+From `dl_mc192` (warm-up 192 periods, hold 48). Every sample settled.
 
 | Sample | Duty | Spread (ps) | Step (ps) | Supply (uA) |
 |---|---|---|---|---|
-| 1 | 49.42 to 49.44 | 4.94 | 3.91 | 663.0 |
-| 2 | 49.92 to 49.93 | 4.88 | 2.44 | 636.0 |
-| 3 | 49.84 to 49.87 | 4.62 | 3.68 | 652.0 |
-| 4 | 50.23 to 50.25 | 4.81 | 2.46 | 659.7 |
-| 8 | 50.01 to 50.05 | 4.59 | 1.97 | 648.4 |
-| 10 | 50.47 to 50.49 | 4.62 | 3.58 | 716.7 |
-| 11 | 49.76 to 49.77 | 4.73 | 3.61 | 684.2 |
-| 12 | 50.62 to 50.65 | 4.55 | 2.63 | 653.8 |
-| 13 | 49.99 to 50.03 | 4.64 | 3.12 | 668.2 |
-| 15 | 49.94 to 49.97 | 4.99 | 4.26 | 655.3 |
-| 17 | 49.88 to 49.89 | 4.91 | 3.21 | 643.2 |
-| 18 | 50.05 to 50.06 | 4.78 | 2.67 | 659.8 |
-| 19 | 50.44 to 50.45 | 4.79 | 2.53 | 662.7 |
+| 1 | 49.43 to 49.44 | 4.94 | 3.88 | 663.0 |
+| 2 | 49.92 to 49.93 | 4.89 | 2.44 | 636.0 |
+| 3 | 49.84 to 49.87 | 4.62 | 3.69 | 652.0 |
+| 4 | 50.23 to 50.23 | 4.80 | 2.49 | 659.7 |
+| 5 | 49.76 to 49.77 | 4.74 | 4.24 | 659.1 |
+| 6 | 50.79 to 50.82 | 4.70 | 2.48 | 660.6 |
+| 7 | 50.85 to 50.88 | 4.82 | 3.07 | 656.5 |
+| 8 | 50.01 to 50.04 | 4.58 | 2.12 | 648.4 |
+| 9 | 49.98 to 50.00 | 4.73 | 3.04 | 626.9 |
+| 10 | 50.47 to 50.49 | 4.62 | 3.59 | 716.7 |
+| 11 | 49.77 to 49.77 | 4.74 | 3.51 | 684.2 |
+| 12 | 50.62 to 50.65 | 4.55 | 2.62 | 653.8 |
+| 13 | 49.99 to 50.01 | 4.63 | 3.23 | 668.2 |
+| 14 | 50.39 to 50.43 | 4.76 | 2.40 | 636.4 |
+| 15 | 49.94 to 49.97 | 5.00 | 4.10 | 655.3 |
+| 16 | 50.02 to 50.04 | 4.68 | 2.86 | 627.7 |
+| 17 | 49.88 to 49.89 | 4.91 | 3.24 | 643.2 |
+| 18 | 50.05 to 50.06 | 4.78 | 2.68 | 659.8 |
+| 19 | 50.44 to 50.45 | 4.79 | 2.54 | 662.7 |
+| 20 | 48.88 to 48.90 | 5.07 | 3.03 | 640.3 |
 
+## 10 Crossing corners
+
+From `make crossings KIT=sky130 JOBS=2` (run folder
+`build/signoff/crossings_sky130`), converter bench, duty over the 16 codes
+in %.
+
+| Crossing | Duty | Spread (ps) | Step (ps) | Supply (uA) |
+|---|---|---|---|---|
+| ss_cold_lowres | 50.127 to 50.152 | 3.611 | 1.85 | 649.33 |
+| ff_cold_highres | 50.028 to 50.035 | 4.029 | 2.962 | 678.84 |
+| ff_hot_lowsupply | 49.998 to 50.007 | 8.324 | 4.065 | 611.72 |
+| nfast_pslow_cold | 49.999 to 50.011 | 4.359 | 2.531 | 670.24 |
+| nslow_pfast_hot | 49.974 to 49.982 | 6.148 | 2.972 | 624.97 |
+
+The tail bench at the same crossings gave a unit deviation sigma of 0.448
+to 0.682 % over 40 samples.
+
+## 11 Input duty error
+
+From `dl_input_duty`, converter bench with the input clocks at 49 % and
+51 % duty. Duty over the 16 codes in %.
+
+| Corner | 49 % input | 51 % input | Spread at 49 % (ps) | Spread at 51 % (ps) |
+|---|---|---|---|---|
+| tt | 50.186 to 50.204 | 49.823 to 49.840 | 10.541 | 4.570 |
+| ss_cold | 50.395 to 50.406 | 50.054 to 50.065 | 11.759 | 4.221 |
+| ss_hot | 50.243 to 50.288 | 49.625 to 49.650 | 13.384 | 6.346 |
+| ff_cold | 50.121 to 50.130 | 49.880 to 49.888 | 8.659 | 4.650 |
+| nfast_pslow_hot | 50.122 to 50.198 | 49.666 to 49.696 | 11.075 | 5.852 |
+| nslow_pfast_cold | 50.171 to 50.182 | 49.877 to 49.888 | 10.061 | 3.980 |
