@@ -1010,7 +1010,8 @@ area, and belong to the SG13G2 and jitter work.
        the clocks stopped it runs to its rail.
      - Serious
      - The offset loop stays as the inner loop, the correction is clamped
-       by the trim's tail at about 12.7 mV at the input (tt), and a hold
+       by the trim's tail at about 12.7 mV at the input (tt, worked by
+       hand from the operating point of run dl_startup), and a hold
        ties the loop at no correction while the latch's pulses rest.
      - The start-up decks at ss_cold, tt and ff_cold (section 9.7).
      - Met: out toggles within 45 to 55 % after at most 7.85

@@ -428,10 +428,13 @@ there shifts the mean that the offset loop holds, so the offset loop
 itself carries the correction to the first stage, and the duty loop's
 plant is the offset loop's closed loop, one pole at about 30 ns / (1 +
 1.7), about 11 ns, once the filter was shortened from 60 to 30 ns for
-this. The trim's tail clamps the correction: fully steered at tt it moves
-the duty by about 13 %, which is 12.7 mV at the converter's
-input by the hand figure of 2 / (s T) below, under half of the smallest
-half swing of the core's wave (25.6 mV at code 8). The latch's set and
+this. The trim's tail clamps the correction. Worked by hand from the
+operating point of run ``dl_startup`` at tt (a tail of 0.573 uA into the
+filter's 300.9 kOhm, times gm_off / gm1 / (1 + L) = 0.0737, section 9.5),
+the tail fully steered moves the converter's input by 12.7 mV, about 13 %
+of duty by the hand figure of 2 / (s T), under half of the smallest half
+swing of the core's wave (25.6 mV at code 8). No run drove the trim to
+its clamp. The latch's set and
 reset pulses keep a node charged; while they rest, as at the operating
 point and whenever the clocks stop, the node decays and transmission
 gates hold the loop at no correction, so the loop does not start from its
