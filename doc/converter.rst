@@ -83,7 +83,9 @@ The ports are listed in the following table.
      - 20 uA sourced into the port by the block's bias mirror
    * - out
      - output
-     - CMOS clock, high while inp is above inn, into a fan-out of four
+     - CMOS clock, high while inp is above inn, into a fan-out of four.
+       Not held at a level while the input clocks are stopped (phase
+       interpolator datasheet, section 1)
 
 The devices are given in the following table. Every tail is a mirror of
 the 2/0.5 um diode on ``ibias``, and every length not given is 0.15 um.

@@ -26,9 +26,13 @@ are drawn from the same generator:
 
 Each segment is one finger of W = 1 um. Both schematics are rendered from
 ``templates/sky130/cross_quad_pair.spice.j2`` with the sizes that the
-layout reads, one device per segment and one per dummy. With the C1 of the
-sizing study (section 3), one sigma of the pair's offset is C1 / sqrt(WL) =
-6.6 mV for the NMOS pair and 10.6 mV for the PMOS pair.
+layout reads, one device per segment and one per dummy. Pelgrom's rule
+with the sizing study's C1 (section 3), which was fitted on devices 1 um
+long and longer, gives one sigma of offset of 6.6 mV for the NMOS pair and
+10.6 mV for the PMOS pair. It does not hold for the NMOS pair, whose
+1 x 0.15 um segments the kit's mismatch model scatters far more than the
+rule gives. No bench of the project simulates either pair's offset, so this
+page gives no measured figure for it.
 
 The ports of ``cross_quad_nmos`` are listed in the following table. The
 PMOS cell has the same ports, with ``vdd`` for the well and its dummies and
@@ -208,5 +212,6 @@ zero centroid offset, every segment wired to its device, equal straps, and
 both rings of the PMOS pair and the NMOS pair's ring closed. The LU.b and
 wide-metal scripts of the weight DAC datasheet (section 6) pass on both.
 
-Not run: a testbench on the pairs (their offset and gm come from the sizing
-study) and a LEF view, which stand in ``signoff/pending``.
+Not run: a testbench on the pairs (their gm comes from the sizing study,
+and section 1 gives only its rule for their offset) and a LEF view, which
+stand in ``signoff/pending``.

@@ -1057,3 +1057,8 @@ fails CI. This holds only for a row under a configuration's name, and R8
 answers it. A row under the project's own name ``nagphasecells`` is skipped
 by ``signoff run``, whose pending reader ignores rows that match no
 configuration, and no further change was made.
+
+A later check found two statements that would mislead a user: the sizing
+rule's 6.6 mV as the SKY130 NMOS cross-quad pair's offset, and silence on
+out while the input clocks stop. No row is missed, so documents alone
+changed.

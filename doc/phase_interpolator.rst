@@ -35,7 +35,12 @@ so code k gives 16 - k units to I and k to Q and the total never changes.
 Two inverters per bit drive the switch gates from the code inputs. The
 ``converter`` cell (the converter datasheet) turns the core's output,
 about 0.16 V under vdd with 35 to 90 mV of swing, into the CMOS clock and
-drives the load.
+drives the load. While the input clocks are stopped, out is not held at a
+level and can make a late edge, so logic that out clocks must be held
+while the clocks are gated. The converter's set and reset stages are
+coupled through capacitors, so with no clock both inputs of each relax to
+the same bias, and nothing keeps either path on one side of its
+threshold.
 
 A bias mirror takes ``ibias`` into a 2/0.5 um diode. The buffer tails are
 mirrors of it, and a PMOS mirror sources 20 uA into the weight DAC's and
@@ -286,3 +291,5 @@ not run, and every figure above is a schematic figure. The duty-cycle,
 supply-current and jitter benches and the mismatch rows are not built
 yet, so this page gives no duty, current or jitter of the block. The
 sweep bench runs at 50 % input duty and at the six locked corners only.
+No bench stops the input clocks, so what out does then (section 1) is
+not measured on this page.

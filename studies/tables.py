@@ -138,7 +138,7 @@ def offset_table():
         errors = [f"{design.duty_error_pct(offset.sigma_dvt_v, swing, edge, PERIOD_S):.2f}" for edge in EDGES_S]
         rows.append([kit, f"{offset.width_um:g} x {offset.length_um:g}", offset.corner,
                      f"{offset.sigma_dvt_v * 1e3:.2f}", f"{swing:.2f}"] + errors)
-    return list_table(["Kit", "Pair W x L (um)", "C1 from", "Sigma offset (mV)", "Input swing (V)"]
+    return list_table(["Kit", "Pair W x L (um)", "C1 from", "Sigma offset by the rule (mV)", "Input swing (V)"]
                       + [f"Duty, {edge * 1e12:.0f} ps edge (%)" for edge in EDGES_S], rows)
 
 

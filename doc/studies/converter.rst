@@ -256,8 +256,10 @@ loop the design review's six samples spanned 41.6 to 61.6 %. The loop
 gain of about 1.7 is too low for the mismatch rows that the block must
 meet later (45 to 55 % in every sample), and the converter's own 47 to
 53 % is missed in this run. The first stage's input pair (4/0.15 um,
-about 6.6 mV sigma from the sizing study's C1) sets most of the error. A loop that senses the latch's
-two outputs, whose means differ by vdd x (2D - 1), would see about five
+6.6 mV sigma by the sizing study's rule, which understates the offset of
+devices this short, as the cross-quad pair datasheet, section 1, says)
+sets most of the error. A loop that senses the latch's two outputs, whose
+means differ by vdd x (2D - 1), would see about five
 times the signal of the limited chain and take the latch's own asymmetry
 out too, but it needs its pair biased near vdd / 2 and was not built in
 this study. The shortfall stands in the SKY130 interpolator row of

@@ -333,10 +333,13 @@ by at most 0.020 LSB at any code. The slower edge also lowers the step at
 codes 1 and 2, as finding R15 found on SG13G2. Its cost is the pair's
 offset, which a slower edge passes into the duty. The measured edge has
 the slope of a 200 ps linear ramp of the sizing study (section 7), which
-puts it at about 0.17 % of duty per sigma of offset, 0.5 % at three sigma,
-within the plan's 1 % share for input crossing skew. edge_100f flattens
-the core further but passes about twice that to the duty, delays out by
-another 70 ps and moves INL to -0.158 LSB at ss_hot.
+puts it at about 0.17 % of duty per 6.6 mV of pair offset, the sizing
+rule's sigma for this pair. The rule understates the pair's offset (the
+cross-quad pair datasheet, section 1), so the 0.5 % that three of the
+rule's sigma give does not show the duty within the plan's 1 % share for
+input crossing skew. edge_100f flattens the core further but passes
+about twice as much of the offset to the duty, delays out by another
+70 ps and moves INL to -0.158 LSB at ss_hot.
 
 The chosen core holds the sum budget with margin, as the following table
 shows term by term at ff_cold, the fastest corner, in LSB.

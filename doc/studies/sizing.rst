@@ -648,17 +648,23 @@ for the weight DAC hard to hold, which the SG13G2 weight DAC row of
 -------------------
 
 A pair offset moves the rising and falling crossings of the input
-apart, which changes the output duty cycle. The offset of the size
-table's pairs, at the corner with the largest C1, and the duty-cycle
-shift that one sigma of it causes at 400 MHz are given in the following
-table for three input edge times.
+apart, which changes the output duty cycle. The sigma column below is
+Pelgrom's rule with the C1 of section 3 at the corner with the largest C1,
+not a simulated offset. It understates the SKY130 4 x 0.15 um pair's
+offset, because the kit's mismatch model scatters devices 0.15 um long far
+more than the rule fitted on devices 1 um long and longer gives (the
+cross-quad pair datasheet, section 1), so the SKY130 duty shifts in the
+table are understated too. No run has checked the rule at the SG13G2
+pair's 0.13 um length either. The rule's sigma for the size table's pairs
+and the duty-cycle shift that it causes at 400 MHz are given in the
+following table for three input edge times.
 
 .. list-table::
    :header-rows: 1
 
    * - Kit
      - Pair W x L (um)
-     - Sigma offset (mV)
+     - Sigma offset by the rule (mV)
      - Input swing (V)
      - Duty, 100 ps (%)
      - Duty, 300 ps (%)
@@ -678,10 +684,10 @@ table for three input edge times.
      - 0.22
      - 0.36
 
-At three sigma a 500 ps edge costs 1.2 % (SKY130) and 1.1 % (SG13G2) of
-duty cycle, beyond the 1 % that the plan gives input crossing skew. Slow
-edges at the pair gates help linearity (finding R15), so the core study
-must weigh this too. The duty row of the specification is simulated
+At three times the rule's sigma a 500 ps edge costs 1.2 % (SKY130) and
+1.1 % (SG13G2) of duty cycle, beyond the 1 % that the plan gives input
+crossing skew. Slow edges at the pair gates help linearity (finding R15),
+so the core study must weigh this too. The duty row of the specification is simulated
 without mismatch samples, so it does not see this shift.
 
 ------------------------------

@@ -208,7 +208,13 @@ class PairOffset:
 
 
 def pair_offset(kit, folder=None):
-    """Threshold spread of the core pair at the corner of the largest C1."""
+    """Pelgrom's-rule threshold spread of the core pair at the corner of the largest C1.
+
+    C1 was fitted on devices 1 um long and longer, and the core pair is
+    0.15 um (SKY130) or 0.13 um (SG13G2) long, so this is the rule's figure
+    and not a simulated offset. On SKY130 it understates the pair's offset
+    (the cross-quad pair datasheet, section 1).
+    """
     core = section(load_sizes(kit), "core")
     corners = corners_of(kit, folder)
     name = max(corners, key=lambda key: corners[key].c1_v_um)

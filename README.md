@@ -22,7 +22,7 @@ The cells built so far are listed in the following table.
 | cross_quad_pmos | SKY130 | the same pair in PMOS, in one n-well with a well ring, and a substrate ring outside | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst) |
 | cross_quad_nmos, cross_quad_pmos | SG13G2 | the same pairs at the SG13G2 core pair's size | DRC, LVS and extraction pass in sign-off (doc/cross_quad_pair.rst, section 4) |
 | resistor_pair | SKY130, SG13G2 | two 2 kOhm (SKY130) or 1.56 kOhm (SG13G2) poly resistors of two segments each, interdigitated with dummies, series straps by the router, in a substrate ring | DRC, LVS and extraction pass in sign-off, and the own value and match check passes (doc/resistor_pair.rst) |
-| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages with an offset loop, a duty loop that senses out against half the supply and trims the offset loop, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners (49.90 to 50.24 %), and misses the spread row at ss_hot (6.54 ps) against 5.9 ps and the step row at ss_hot (3.22 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 48.88 to 50.88 % (sigma 0.46 %) (doc/converter.rst, doc/studies/converter.rst, section 9) |
+| converter | SKY130 | CML-to-CMOS converter: four resistor-loaded gain stages with an offset loop, a duty loop that senses out against half the supply and trims the offset loop, MIM coupling, two mirror-loaded stages setting and resetting a NAND latch, output buffer into a fan-out of four | schematic only; in sign-off its testbench meets the converter's duty row at the six corners (49.90 to 50.24 %), and misses the spread row at ss_hot (6.62 ps) against 5.9 ps and the step row at ss_hot (3.17 ps) against 3.1 ps; over 20 mismatch samples at tt, a study run outside CI, the duty spans 48.88 to 50.88 % (sigma 0.46 %) (doc/converter.rst, doc/studies/converter.rst, section 9) |
 | phase_interpolator | SKY130 | the block: two CML input buffers, two NMOS cross-quad pairs on a resistor pair with MIM integrating capacitors, the weight DAC with a switch pair per group and code inverters, a bias mirror, the converter, into a fan-out of four | schematic only; in sign-off its code-sweep testbench meets phase_inl and phase_dnl at the six locked corners (doc/phase_interpolator.rst, doc/studies/core.rst) |
 
 The unit, pair and capacitor sizes come from `nagphasecells.sizing`, which
