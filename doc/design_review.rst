@@ -988,8 +988,10 @@ area, and belong to the SG13G2 and jitter work.
      - The README's timing table.
      - Open: the converter bench runs 960 periods where it ran 536, and
        the sweep 704 where it ran 664, with their times in the README's
-       table. The levers of section 3.8 of the plan are the SKY130 duty
-       and mismatch issue's work.
+       table. The first lever of section 3.8 of the plan is taken: the
+       sweep's step went from 5 to 15 ps, about 2.5 times faster, with
+       INL and DNL moved by at most 0.047 LSB (the core study,
+       section 3).
    * - AA3
      - The converter drew 634 uA against its 400 uA share.
      - Minor
@@ -1004,7 +1006,9 @@ area, and belong to the SG13G2 and jitter work.
      - None: the block's own rows decide.
      - phase_inl and phase_dnl at out at every locked corner.
      - Left: 6.53 ps at ss_hot with the loop; the block's
-       sweep meets both rows at the six corners (INL up to 0.304 LSB and DNL -0.092 to +0.101 LSB, both at ff_cold).
+       sweep meets both rows at the six corners (INL up to 0.295 LSB
+       at ff_cold and DNL -0.106 to +0.105 LSB at the bench's 15 ps
+       step, the phase interpolator datasheet, section 3).
    * - BB1
      - A loop that senses after the latch has no DC path back, and with
        the clocks stopped it runs to its rail.

@@ -138,7 +138,10 @@ starts from an operating point with the clocks at their mean, so that
 both tails split evenly and the converter's coupling capacitors are
 precharged, holds code 0 for 104 periods and every other code for 40, in
 order, and changes the code an eighth of a period after an I edge. The
-transient step is held to 5 ps, as in the converter bench.
+transient step is held to 15 ps, where the converter bench holds 5 ps.
+Against 5 ps it moves INL and DNL at out by at most 0.047 LSB at the six
+locked corners and runs about 2.5 times faster (the core study,
+section 3).
 
 The post script (``python -m nagphasecells post-sweep``) shares the
 converter bench's wave reader, schedule, supply and settling checks. For
@@ -178,12 +181,14 @@ does.
 -------------------------
 
 The results at the six locked corners are given in the following table.
-They come from the sign-off run of ``.ci/run`` on a clean clone of the
-revision that gave the converter its duty loop (signoff 1.6c), on the
-schematic, at 50 % input duty, with INL and DNL as ranges over the 16
+They come from the core study's runs of variant step_15p
+(``studies/core/results_step_sky130.md``), whose deck is this bench and
+whose netlists are this revision's, run with signoff 1.6c on the
+schematic at 50 % input duty, with INL and DNL as ranges over the 16
 codes. Both rows are met at every corner, and their items after
-extraction wait for the layout. Before the duty loop the worst figures were
-0.302 LSB of INL and -0.089 to 0.100 LSB of DNL, both at ff_cold.
+extraction wait for the layout. With the step at 5 ps the worst figures
+were 0.304 LSB of INL and -0.092 to 0.101 LSB of DNL, both at ff_cold,
+and before the duty loop 0.302 LSB and -0.089 to 0.100 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -195,45 +200,47 @@ extraction wait for the layout. Before the duty loop the worst figures were
      - DNL (LSB)
      - Delay of code 0 (ps)
    * - tt
-     - 0 to 0.184
-     - 5
-     - -0.070 to 0.053
-     - 1182.6
+     - 0 to 0.173
+     - 6
+     - -0.070 to 0.067
+     - 1185.7
    * - ss_cold
-     - 0 to 0.217
+     - 0 to 0.238
      - 5
-     - -0.079 to 0.072
-     - 1337.5
+     - -0.106 to 0.067
+     - 1339.9
    * - ss_hot
-     - -0.006 to 0.056
+     - -0.020 to 0.055
      - 14
-     - -0.035 to 0.022
-     - 1406.1
+     - -0.028 to 0.029
+     - 1408.4
    * - ff_cold
-     - 0 to 0.304
+     - 0 to 0.295
      - 6
-     - -0.092 to 0.101
-     - 1014.2
+     - -0.085 to 0.102
+     - 1017.7
    * - nfast_pslow_hot
-     - 0 to 0.143
-     - 6
-     - -0.043 to 0.041
-     - 1290.3
+     - 0 to 0.159
+     - 8
+     - -0.062 to 0.045
+     - 1291.4
    * - nslow_pfast_cold
-     - 0 to 0.262
-     - 5
-     - -0.084 to 0.088
-     - 1094.3
+     - -0.009 to 0.228
+     - 4
+     - -0.059 to 0.105
+     - 1098.6
 
-The INL is a bow that peaks at codes 5 and 6. It is largest at the two
-cold corners at the highest supply, ff_cold and nslow_pfast_cold, and
-ff_cold also has the shortest time constant. The worst DNL is the step
-from code 2 to code 3 at ff_cold and from code 1 to code 2 at
-nslow_pfast_cold, and the closing step from code 15 to code 0 elsewhere. The delay runs from the I clock's edge to out and
-changes with the corner by about 390 ps, which does not enter INL or
-DNL. The same runs with the core's crossing printed, the choice of
-the core and its budget, the headroom of the units and the run with
-200 ps drive edges are in the core study.
+The INL is a bow that peaks at code 4 to 8 at five corners (at code 5 or
+6 at three of them) and at code 14 at ss_hot, where it is smallest. It is
+largest at ff_cold, which has the shortest time constant, and next at
+ss_cold and nslow_pfast_cold. The worst DNL is the step from code 2 to
+code 3 at ff_cold, from code 1 to code 2 at nslow_pfast_cold and from
+code 13 to code 14 at ss_hot, and the closing step from code 15 to code 0
+elsewhere. The delay runs from the I clock's edge to out and changes with
+the corner by about 390 ps, which does not enter INL or DNL. The same
+runs with the core's crossing printed are in the core study's step table.
+The choice of the core and its budget, the headroom of the units and the
+run with 200 ps drive edges are in the core study too.
 
 -------------------------
 4  Planted faults
@@ -242,9 +249,12 @@ the core and its budget, the headroom of the units and the run with
 The half-width LSB unit is planted by ``tests/faults/unit_half_width.patch``,
 which halves the b0 unit (3.85 to 1.925 um) in the size table that
 schematic and layout both read. Two entries of the sign-off configuration
-use it. Their results in the run of section 3 are given in the following
-table, with INL and DNL as ranges over the 16 codes, read from the fault
-runs' wave tables with the same post script.
+use it. Their results at the bench's 15 ps step are given in the
+following table, with INL and DNL as ranges over the 16 codes. They come
+from ``signoff sim signoff/interpolator_sky130.toml sweep --schematic``
+at the six locked corners on a copy of this revision's work tree with the
+patch applied and the cells built again, which is what the two entries
+simulate.
 
 .. list-table::
    :header-rows: 1
@@ -254,27 +264,27 @@ runs' wave tables with the same post script.
      - INL (LSB)
      - DNL (LSB)
    * - tt
-     - -0.502 to 0.570
-     - -0.529 to 0.653
+     - -0.499 to 0.573
+     - -0.539 to 0.665
    * - ss_cold
-     - -0.523 to 0.603
-     - -0.553 to 0.701
+     - -0.540 to 0.582
+     - -0.568 to 0.750
    * - ss_hot
-     - -0.515 to 0.543
-     - -0.538 to 0.610
+     - -0.521 to 0.546
+     - -0.545 to 0.619
    * - ff_cold
-     - -0.523 to 0.599
-     - -0.541 to 0.711
+     - -0.517 to 0.600
+     - -0.542 to 0.698
    * - nfast_pslow_hot
-     - -0.497 to 0.533
-     - -0.519 to 0.626
+     - -0.486 to 0.537
+     - -0.527 to 0.621
    * - nslow_pfast_cold
-     - -0.528 to 0.604
-     - -0.550 to 0.723
+     - -0.517 to 0.604
+     - -0.563 to 0.681
 
 The half unit puts code 1 half an LSB early and every odd-to-even step
 half an LSB long, so ``unit_half_width_dnl`` is caught at every corner,
-with a margin of 0.11 to 0.22 LSB over the 0.5 LSB limit.
+with a margin of 0.12 to 0.25 LSB over the 0.5 LSB limit.
 ``unit_half_width`` is not caught, as the plan expects (the architecture,
 section 4.4). The INL stays inside 1 LSB with 0.40 LSB to spare, and the
 design is not made worse to catch it. While the block has no layout the

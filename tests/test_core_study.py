@@ -82,3 +82,41 @@ def test_headroom_log_without_a_figure_fails(tmp_path):
     path.write_text(HEADROOM_LOG.replace("gate_edge", "gate_edgy"))
     with pytest.raises(collect.CollectError, match="no gate_edge"):
         collect.headroom_figures(path)
+
+
+# ----------------------------------------------------------------------
+# Step tables
+# ----------------------------------------------------------------------
+def step_log(folder, variant, corner, inl, dnl):
+    write(folder / variant / corner / "spec" / "sweep" / corner / "post.log", post_log(inl, dnl))
+
+
+@pytest.mark.parametrize("worst_code", [0, 15], ids=["worst first", "worst last"])
+def test_step_row_takes_the_largest_change_either_sign(tmp_path, worst_code):
+    base = [0.1] * 16
+    moved = [0.1] * 16
+    moved[worst_code] = 0.1 - 0.04
+    moved[7] = 0.1 + 0.01
+    step_log(tmp_path, "step_5p", "tt", base, base)
+    step_log(tmp_path, "step_20p", "tt", moved, base)
+    lines = collect.step_table(tmp_path)
+    assert lines[2:] == ["| step_20p | tt | 0.040 | 0.000 | 0.040 | 0.000 | +0.00 |"]
+
+
+def test_step_row_without_its_reference_run_fails(tmp_path):
+    step_log(tmp_path, "step_20p", "ss_cold", [0.1] * 16, [0.0] * 16)
+    with pytest.raises(collect.CollectError, match="no run of step_5p to compare step_20p at ss_cold"):
+        collect.step_table(tmp_path)
+
+
+def test_step_row_with_a_garbled_log_fails(tmp_path):
+    step_log(tmp_path, "step_5p", "tt", [0.1] * 16, [0.0] * 16)
+    step_log(tmp_path, "step_15p", "tt", [0.1] * 15, [0.0] * 16)
+    with pytest.raises(collect.CollectError, match="15 values of inl_lsb"):
+        collect.step_table(tmp_path)
+
+
+@pytest.mark.parametrize("steps", [[], ["--steps"]], ids=["study", "steps"])
+def test_missing_runs_folder_fails(tmp_path, capsys, steps):
+    assert collect.main([str(tmp_path / "nosuch"), *steps]) == 1
+    assert "no such folder of runs" in capsys.readouterr().err

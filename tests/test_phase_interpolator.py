@@ -338,7 +338,7 @@ def variant(variants, name):
 
 def test_held_deck_holds_every_code_100_periods(variants, tmp_path):
     # 0.6875 ns + (64 + 16 x 100) x 2.5 ns = 4160.6875 ns
-    deck = variants.held_deck(variant(variants, "coupling_2p_hold100"))
+    deck = variants.own_deck(variant(variants, "coupling_2p_hold100"))
     lines = deck.splitlines()
     assert [line.split("=")[1].strip() for line in lines if line.startswith(".param hold ")] == ["100"]
     assert [line.split()[1:] for line in lines if line.startswith(".tran ")] == [["5p", "4160.6875n"]]
@@ -362,7 +362,29 @@ def test_held_deck_of_a_changed_bench_fails(variants, tmp_path, monkeypatch):
                                                                       ".param hold       = 41"))
     monkeypatch.setattr(variants, "ROOT", tmp_path)
     with pytest.raises(variants.StudyError, match=r"does not hold '\.param hold       = 40' exactly once"):
-        variants.held_deck(variant(variants, "coupling_2p_hold100"))
+        variants.own_deck(variant(variants, "coupling_2p_hold100"))
+
+
+@pytest.mark.parametrize("name, step", [("step_5p", "5p"), ("step_15p", "15p"), ("step_20p", "20p")])
+def test_step_deck_keeps_the_bench_and_changes_its_step(variants, name, step):
+    deck = variants.own_deck(variant(variants, name)).splitlines()
+    bench = (ROOT / variants.MAIN_BENCH).read_text().splitlines()
+    assert [line.split()[1:] for line in deck if line.startswith(".tran ")] == [[step, variants.BENCH_STOP]]
+    assert f"the step held to {step}" in deck[1]
+    changed = [line for line in deck if line not in bench and not line.startswith("* Written by")]
+    expected = [f"* The step is held to {step[:-1]} ps, because the figures are differences of a few",
+                f".tran {step} {variants.BENCH_STOP}"]
+    assert changed == ([] if step == variants.BENCH_STEP else expected)
+
+
+def test_step_deck_of_a_bench_with_another_step_fails(variants, tmp_path, monkeypatch):
+    bench = tmp_path / variants.MAIN_BENCH
+    bench.parent.mkdir(parents=True)
+    text = (ROOT / variants.MAIN_BENCH).read_text()
+    bench.write_text(text.replace(f".tran {variants.BENCH_STEP} ", ".tran 7p "))
+    monkeypatch.setattr(variants, "ROOT", tmp_path)
+    with pytest.raises(variants.StudyError, match=r"does not hold '\.tran "):
+        variants.own_deck(variant(variants, "step_20p"))
 
 
 def written_variants(variants, kit, sizes, folder, monkeypatch):
@@ -386,7 +408,7 @@ def test_committed_variant_files_are_what_the_script_writes(variants, sky130, sk
     committed = {path.relative_to(ROOT) for path in (ROOT / variants.STUDY).rglob("*")
                  if path.is_file() and "__pycache__" not in path.parts}
     others = {variants.SCRIPT, variants.HEADROOM_BENCH, variants.STUDY / "collect.py",
-              variants.STUDY / "results_sky130.md"}
+              variants.STUDY / "results_sky130.md", variants.STUDY / "results_step_sky130.md"}
     assert committed - others == set(written)
     assert stale(written) == []
 

@@ -63,7 +63,14 @@ ran. The runs were made before the converter took its duty loop (the
 converter study, section 9). The configurations read the converter from
 the build, and variants.py now writes the duty loop into the converters
 of the coupling variants, so a rerun of this study simulates another
-converter than the one these figures come from. The variants are listed in the following table. Each
+converter than the one these figures come from. These runs also held the
+bench's step to 5 ps, which the bench now holds to 15 ps (section 3), so
+a rerun of a variant that reads the bench runs at another step too. The
+step variants of section 3 were run with the duty loop in place, on the
+work tree of the revision that set 15 ps, eight runs at a time, and
+``python studies/core/collect.py --steps RUNS`` wrote
+``studies/core/results_step_sky130.md``. The variants are listed in the
+following table. Each
 changes one lever of the base, which is the core before the choice, with
 no capacitors on the buffer outputs. The chosen core is the variant
 edge_50f, and the size table now holds it.
@@ -98,6 +105,9 @@ edge_50f, and the size table now holds it.
      - keep-alive devices of 0.42 and 0.77 um at the unit's length in both
        tails, about 1.1 and 2 uA
      - keep-alive current
+   * - step_5p, step_15p, step_20p
+     - the chosen core, with the bench's step held to 5, 15 and 20 ps
+     - transient step (section 3)
 
 The time constants in periods use the load pair's resistance at each
 corner, read from an operating point of the cell (1997 Ohm at tt,
@@ -131,13 +141,34 @@ machine.
 The transient step is the first lever on the bench's time (the
 architecture, section 3.8), so the chosen core's sweep was run at tt and
 ss_hot with the step held to 10 ps and to 20 ps in place of 5 ps, from
-scratch copies of the bench that are not kept. With four runs sharing the
-machine the tt run took 199 s at 10 ps and 119 s at 20 ps. The core's
-figures moved by at most 0.001 LSB at 10 ps and 0.003 LSB at 20 ps, but
-out's moved by up to 0.018 LSB (0.7 ps) at 10 ps and 0.059 LSB at 20 ps,
-because the converter's fast edges need the fine step. Every code settled
-in the four runs. The bench keeps 5 ps, and these figures are the saving
-and the error that a later change of the step would trade.
+scratch copies of the bench that are not kept, before the converter took
+its duty loop. With four runs sharing the machine the tt run took 199 s at
+10 ps and 119 s at 20 ps. The core's figures moved by at most 0.001 LSB at
+10 ps and 0.003 LSB at 20 ps, but out's moved by up to 0.018 LSB (0.7 ps)
+at 10 ps and 0.059 LSB at 20 ps, because the converter's fast edges need
+the fine step. Every code settled in the four runs.
+
+With the duty loop the sweep runs 704 periods. In the clean-clone CI run
+of revision 9817189 one sweep at 5 ps took 657 to 694 s with eight runs
+sharing the machine. The sign-off command runs the six corners of a fault
+one after another, so neither half-width unit fault finished within its
+60 minutes, and CI took 79 minutes. The step variants step_5p, step_15p
+and step_20p, which ``variants.py`` writes from the bench with only the
+step changed, were then run at the six locked corners, and their tables
+are in ``studies/core/results_step_sky130.md``. step_5p gave the CI run's
+figures at every corner. Against it, 15 ps moved INL at out by at most
+0.036 LSB and DNL by at most 0.047 LSB (at ss_cold), and 20 ps moved them
+by up to 0.082 and 0.081 LSB. The core's figures moved by at most
+0.004 LSB at 15 ps and 0.013 LSB at 20 ps. The delay of code 0 grew by 1.0
+to 4.3 ps at 15 ps and by 2.5 to 7.4 ps at 20 ps, which enters neither INL
+nor DNL. Every code settled in every run. With eight runs sharing the
+machine a run took 250 to 291 s at 15 ps and 216 to 232 s at 20 ps, about
+2.5 and 3 times faster than at 5 ps. The step_5p runs themselves shared
+the machine with twelve runs and took 799 to 876 s, so they are not used
+for the ratio. The bench now holds the step to 15 ps, which has about half
+the error of 20 ps for about a fifth more time. Its largest change,
+0.047 LSB of DNL, is an eighth of the smallest margin to a limit at 5 ps
+(DNL of 0.101 LSB against 0.5 LSB at ff_cold).
 
 The 2 pF coupling case of finding V3 was run at tt with the converter's
 coupling capacitors at 31.6 x 31.6 um, ten times the size table's

@@ -67,10 +67,12 @@ def runs_of(variant):
         yield f"{corner}, 200 ps drive edges", f"{corner}_drive200", f"{corner}_drive_edge_200p"
 
 
-def sweep_table(runs):
+def sweep_table(runs, chosen=lambda variant: True):
     lines = ["| Variant | Corner | INL at out | DNL at out | INL at core | DNL at core | Delay of code 0 (ps) |",
              "|---|---|---|---|---|---|---|"]
     for variant in VARIANTS:
+        if not chosen(variant):
+            continue
         for label, folder, run in runs_of(variant):
             log = runs / variant.name / folder / "spec" / "sweep" / run / "post.log"
             if not log.is_file():
@@ -79,6 +81,29 @@ def sweep_table(runs):
             lines.append(f"| {variant.name} | {label} | {span(figures['inl_lsb'])} | {span(figures['dnl_lsb'])} | "
                          f"{span(figures['core_inl_lsb'])} | {span(figures['core_dnl_lsb'])} | "
                          f"{figures['delay_ps'][0]:.1f} |")
+    return lines
+
+
+def step_table(runs, reference="step_5p"):
+    """Largest change of INL and DNL at out and at the core, and of code 0's delay, against the reference step."""
+    lines = ["| Variant | Corner | INL at out | DNL at out | INL at core | DNL at core | Delay of code 0 (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    names = ("inl_lsb", "dnl_lsb", "core_inl_lsb", "core_dnl_lsb")
+    for variant in VARIANTS:
+        if not variant.step or variant.name == reference:
+            continue
+        for corner in CORNERS:
+            log = runs / variant.name / corner / "spec" / "sweep" / corner / "post.log"
+            base = runs / reference / corner / "spec" / "sweep" / corner / "post.log"
+            if not log.is_file():
+                continue
+            if not base.is_file():
+                raise CollectError(f"{base}: no run of {reference} to compare {variant.name} at {corner} with")
+            figures, reference_figures = sweep_figures(log), sweep_figures(base)
+            largest = [max(abs(a - b) for a, b in zip(figures[name], reference_figures[name])) for name in names]
+            delay = figures["delay_ps"][0] - reference_figures["delay_ps"][0]
+            lines.append(f"| {variant.name} | {corner} | " + " | ".join(f"{value:.3f}" for value in largest)
+                         + f" | {delay:+.2f} |")
     return lines
 
 
@@ -96,23 +121,43 @@ def headroom_table(runs):
     return lines
 
 
+SWEEP_INTRO = ["## 1 Code sweep", "", "INL and DNL in LSB over the 16 codes, at out and at the core's own zero crossing.", ""]
+
+
+def study_lines(runs):
+    return (["# Core study results, SKY130", "",
+             "Written by studies/core/collect.py from the post logs and run logs of the runs that the core "
+             "study lists (doc/studies/core.rst, sections 2 and 6), each `signoff sim` of one variant "
+             "configuration at one corner. Run the script again rather than edit.", ""]
+            + SWEEP_INTRO + sweep_table(runs)
+            + ["", "## 2 Headroom", "",
+               "Lowest unit drain and tail voltages over the last of 20 periods at a static code, and the "
+               "time that the I pair's differential gate drive takes from -0.15 V to +0.15 V.", ""]
+            + headroom_table(runs))
+
+
+def step_lines(runs):
+    return (["# Core study results, SKY130: the sweep bench's transient step", "",
+             "Written by studies/core/collect.py --steps from the post logs of the runs that the core study "
+             "lists (doc/studies/core.rst, section 2), each `signoff sim` of one step variant at one corner. "
+             "Run the script again rather than edit.", ""]
+            + SWEEP_INTRO + sweep_table(runs, lambda variant: variant.step)
+            + ["", "## 2 Change against the 5 ps step", "",
+               "The largest change over the 16 codes, in LSB, of INL and DNL at out and at the core, and the "
+               "change of code 0's delay, of each step variant against step_5p at the same corner.", ""]
+            + step_table(runs))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="core study tables in Markdown")
     parser.add_argument("runs", help="folder with VARIANT/CORNER run folders of signoff sim --out")
+    parser.add_argument("--steps", action="store_true", help="only the transient step variants, against step_5p")
     arguments = parser.parse_args(argv)
-    runs = Path(arguments.runs)
     try:
-        lines = ["# Core study results, SKY130", "",
-                 "Written by studies/core/collect.py from the post logs and run logs of the runs that the core "
-                 "study lists (doc/studies/core.rst, sections 2 and 6), each `signoff sim` of one variant "
-                 "configuration at one corner. Run the script again rather than edit.", "",
-                 "## 1 Code sweep", "",
-                 "INL and DNL in LSB over the 16 codes, at out and at the core's own zero crossing.", ""]
-        lines += sweep_table(runs)
-        lines += ["", "## 2 Headroom", "",
-                  "Lowest unit drain and tail voltages over the last of 20 periods at a static code, and the "
-                  "time that the I pair's differential gate drive takes from -0.15 V to +0.15 V.", ""]
-        lines += headroom_table(runs)
+        runs = Path(arguments.runs)
+        if not runs.is_dir():
+            raise CollectError(f"{runs}: no such folder of runs")
+        lines = (step_lines if arguments.steps else study_lines)(runs)
     except (CollectError, OSError) as error:
         print(f"collect.py: {error}", file=sys.stderr)
         return 1

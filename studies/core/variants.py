@@ -37,6 +37,7 @@ class Variant:
     about: str
     overrides: dict = field(default_factory=dict)
     hold: int = 0
+    step: str = ""
 
     @property
     def folder(self):
@@ -79,7 +80,10 @@ VARIANTS = (
     Variant("keep_2u",    "2 uA kept in both tails",         {**NO_EDGE, "core.keep_alive_w_um": 0.77}),
     Variant("coupling_2p", "Converter coupling of 2 pF, ten times the size table's", {**NO_EDGE, **COUPLING_2P}),
     Variant("coupling_2p_hold100", "Converter coupling of 2 pF, each code held 100 periods",
-            {**NO_EDGE, **COUPLING_2P}, hold=100),
+            {**NO_EDGE, **COUPLING_2P}, hold=100, step="5p"),
+    Variant("step_5p",    "The size table's core with the transient step held to 5 ps", step="5p"),
+    Variant("step_15p",   "The size table's core with the transient step held to 15 ps", step="15p"),
+    Variant("step_20p",   "The size table's core with the transient step held to 20 ps", step="20p"),
 )
 
 MAIN_BENCH = Path("benches/sky130/sweep.sp")
@@ -87,6 +91,7 @@ HEADROOM_BENCH = STUDY / "headroom.sp"
 BENCH_HOLD = 40
 BENCH_WARM = 64
 BENCH_STOP = "1760.6875n"
+BENCH_STEP = "15p"
 
 # The ss crossing with low passives, which no locked corner holds
 CROSSING_CORNER = """[[corner]]
@@ -133,7 +138,7 @@ def own_converter(variant):
 
 
 def deck(variant):
-    return variant.folder / "sweep.sp" if variant.hold else MAIN_BENCH
+    return variant.folder / "sweep.sp" if variant.hold or variant.step else MAIN_BENCH
 
 
 def configuration(variant):
@@ -184,19 +189,23 @@ def configuration(variant):
     ])
 
 
-def held_deck(variant):
-    """The main bench with another hold, its stop time and setup line to match."""
+def own_deck(variant):
+    """The main bench with another hold (its stop time and setup line to match) or another step."""
     text = (ROOT / MAIN_BENCH).read_text()
-    stop = 1e9 * (0.6875e-9 + (BENCH_WARM + 16 * variant.hold) * 2.5e-9)
-    swaps = ((f".param hold       = {BENCH_HOLD}", f".param hold       = {variant.hold}"),
-             (f".tran 5p {BENCH_STOP}", f".tran 5p {stop:.4f}n"),
-             (f"hold_periods={BENCH_HOLD} ", f"hold_periods={variant.hold} "))
+    hold = variant.hold or BENCH_HOLD
+    step = variant.step or BENCH_STEP
+    stop = 1e9 * (0.6875e-9 + (BENCH_WARM + 16 * hold) * 2.5e-9)
+    swaps = ((f".param hold       = {BENCH_HOLD}", f".param hold       = {hold}"),
+             (f".tran {BENCH_STEP} {BENCH_STOP}", f".tran {step} {stop:.4f}n"),
+             (f"* The step is held to {BENCH_STEP[:-1]} ps,", f"* The step is held to {step[:-1]} ps,"),
+             (f"hold_periods={BENCH_HOLD} ", f"hold_periods={hold} "))
     for old, new in swaps:
         if text.count(old) != 1:
             raise StudyError(f"{MAIN_BENCH} does not hold '{old}' exactly once")
         text = text.replace(old, new)
     first, rest = text.split("\n", 1)
-    return f"{first}\n* Written by {SCRIPT} from {MAIN_BENCH}, each code held {variant.hold} periods.\n{rest}"
+    return (f"{first}\n* Written by {SCRIPT} from {MAIN_BENCH}, each code held {hold} periods, "
+            f"the step held to {step}.\n{rest}")
 
 
 def write_variant(kit, sizes, variant):
@@ -216,8 +225,8 @@ def write_variant(kit, sizes, variant):
         except (SizeError, KitError, NetlistError) as error:
             raise StudyError(f"{variant.name}: {error}") from error
         (folder / f"{converter.CELL}.spice").write_text(header(variant) + chain)
-    if variant.hold:
-        (folder / "sweep.sp").write_text(held_deck(variant))
+    if variant.hold or variant.step:
+        (folder / "sweep.sp").write_text(own_deck(variant))
     (ROOT / variant.config).write_text(configuration(variant))
 
 

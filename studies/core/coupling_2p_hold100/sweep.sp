@@ -1,5 +1,5 @@
 * phase interpolator code-sweep testbench, SKY130
-* Written by studies/core/variants.py from benches/sky130/sweep.sp, each code held 100 periods.
+* Written by studies/core/variants.py from benches/sky130/sweep.sp, each code held 100 periods, the step held to 5p.
 * ----------------------------------------------------------------------
 * sweep.sp
 * Phase of out over the sixteen codes
@@ -56,7 +56,9 @@ xfanout_2 out vss vss vddl vddl fanout_2 sky130_fd_sc_hd__inv_4
 xfanout_3 out vss vss vddl vddl fanout_3 sky130_fd_sc_hd__inv_4
 
 * The step is held to 5 ps, because the figures are differences of a few
-* ps between edges, which the default step control leaves coarser.
+* ps between edges, which the default step control leaves coarser. Against
+* a 5 ps step it moves INL and DNL at out by at most 0.05 LSB at the six
+* locked corners and runs about 2.5 times faster (the core study, section 3).
 .tran 5p 4160.6875n
 
 .control
