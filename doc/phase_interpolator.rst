@@ -185,7 +185,9 @@ They come from the core study's runs of variant step_15p
 (``studies/core/results_step_sky130.md``), whose deck is this bench and
 whose netlists are this revision's, run with signoff 1.6c on the
 schematic at 50 % input duty, with INL and DNL as ranges over the 16
-codes. Both rows are met at every corner, and their items after
+codes. The post logs of the sign-off run of ``.ci/run`` on a clean clone
+of revision 0beaeae, which set the step, hold the same figures at every
+corner and code, compared line by line. Both rows are met at every corner, and their items after
 extraction wait for the layout. With the step at 5 ps the worst figures
 were 0.304 LSB of INL and -0.092 to 0.101 LSB of DNL, both at ff_cold,
 and before the duty loop 0.302 LSB and -0.089 to 0.100 LSB.
@@ -254,7 +256,8 @@ following table, with INL and DNL as ranges over the 16 codes. They come
 from ``signoff sim signoff/interpolator_sky130.toml sweep --schematic``
 at the six locked corners on a copy of this revision's work tree with the
 patch applied and the cells built again, which is what the two entries
-simulate.
+simulate. The post logs of the two entries in the clean-clone run of
+revision 0beaeae hold the same figures, compared line by line.
 
 .. list-table::
    :header-rows: 1

@@ -101,37 +101,39 @@ substitute package is used.
 
 CI must end within 60 minutes. The measured times of `.ci/run` on a clean
 clone with an empty HOME are given in the following table, in seconds.
-The 8-core column is the run of the revision that gave the converter its
-duty loop, whose netlists, benches, post scripts and faults equal this
-one's; study runs outside CI shared the machine with it for part of its
-fault phase. The 2-core column was not run. Its figures are estimates from
-the per-run times below, and the 2-core figure stays a goal, not a bar.
+The 8-core column is the run of revision 0beaeae, which held the sweep
+bench's step to 15 ps, and whose netlists, benches, post scripts and
+faults equal this one's. The 2-core column was not run. Its figures are
+estimates from the per-run times below, and the 2-core figure stays a
+goal, not a bar.
 
 | Step | 8 cores | 2 cores (estimate, not run) |
 |---|---|---|
-| Install (venv and pip) | 14 | 15 |
-| Build | 1 | 1 |
-| pytest | about 40 | about 40 |
-| `signoff run signoff/interpolator_sky130.toml` | 3326 | about 4300 |
-| `signoff run signoff/interpolator_sg13g2.toml` | 22 | 60 |
-| Total | 3404 | about 4400 |
+| Install (venv and pip) | 18 | 18 |
+| Build | 0 | 1 |
+| pytest | 53 | about 55 |
+| `signoff run signoff/interpolator_sky130.toml` | 2500 | about 4300 |
+| `signoff run signoff/interpolator_sg13g2.toml` | 29 | 60 |
+| Total | 2602 | about 4450 |
 
-The SKY130 sign-off took 731 s in its specification rows and 2594 s in
+The SKY130 sign-off took 754 s in its specification rows and 1745 s in
 its faults. The code-sweep bench of the interpolator is a transient of 704
-periods at a 5 ps step (664 before the converter's duty loop lengthened
-its warm-up), and one run took 413 to 487 s in the fault phase where no
-study run competed, against 365 to 374 s before. The sign-off command runs
-the corners of one fault one after another, so the two half-width unit
-faults, each of which simulates the sweep at the six corners, take about
-45 minutes however many cores there are, and they set the CI time, which
-is now about 57 minutes against the limit of 60. The converter bench is a
-transient of 960 periods (536 before the duty loop), and one run took 253
-to 274 s at 864 periods with eight runs sharing the machine, against about
-210 s at 536 periods before. The tail bench at six corners with 40 samples
-each and the three layout faults take most of the rest of the
-specification rows. The levers of the plan (section 3.8) are needed
-before the duty and mismatch benches join CI, and the time step comes
-first (doc/studies/core.rst, section 3).
+periods at a 15 ps step, and one run took 288 to 316 s in the
+specification rows with eight runs sharing the machine and 259 to 323 s
+in the fault phase. The sign-off command runs the corners of one fault
+one after another, so the two half-width unit faults, each of which
+simulates the sweep at the six corners, take about 29 minutes however
+many cores there are. At 5 ps, in the clean-clone run of revision 9817189
+on the same machine, one sweep run took 657 to 694 s, neither of the two
+faults finished within the sign-off command's 60 minutes, and `.ci/run`
+took 4765 s and failed. The duty loop's revision had passed in 3404 s on
+an earlier session's machine, where a sweep run at 5 ps took 413 to 487 s.
+The step's saving and error are in doc/studies/core.rst, section 3. The
+converter bench is a transient of 960 periods at a 5 ps step, and one run
+took 436 to 478 s with eight runs sharing the machine. The tail bench at
+six corners with 40 samples each took 47 s, and the three layout faults
+started with the two half-width faults and ran alongside them. The next levers of the plan
+(section 3.8) are needed before the duty and mismatch benches join CI.
 
 Of pytest, about 13 s is one test that runs a study deck three times to
 show that a seed repeats its draws, and a few seconds go to `signoff
