@@ -69,7 +69,9 @@ a rerun of a variant that reads the bench runs at another step too. The
 step variants of section 3 were run with the duty loop in place, on the
 work tree of the revision that set 15 ps, eight runs at a time, and
 ``python studies/core/collect.py --steps RUNS`` wrote
-``studies/core/results_step_sky130.md``. The variants are listed in the
+``studies/core/results_step_sky130.md``. variants.py wrote the step decks'
+comment lines again after these runs, and their other lines are the ones
+that the runs read. The variants are listed in the
 following table. Each
 changes one lever of the base, which is the core before the choice, with
 no capacitors on the buffer outputs. The chosen core is the variant

@@ -56,9 +56,8 @@ xfanout_2 out vss vss vddl vddl fanout_2 sky130_fd_sc_hd__inv_4
 xfanout_3 out vss vss vddl vddl fanout_3 sky130_fd_sc_hd__inv_4
 
 * The step is held to 15 ps, because the figures are differences of a few
-* ps between edges, which the default step control leaves coarser. Against
-* a 5 ps step it moves INL and DNL at out by at most 0.05 LSB at the six
-* locked corners and runs about 2.5 times faster (the core study, section 3).
+* ps between edges, which the default step control leaves coarser. The
+* core study, section 3, gives the error and the saving of each step tried.
 .tran 15p 1760.6875n
 
 .control
